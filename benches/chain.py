@@ -56,30 +56,68 @@ def log_faults(text):
     return [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
 
 
-def deck_text(header, netlist):
-    lines = expand("benches/chain.sp", ROOT)
+def deck_text(header, netlist, path="benches/chain.sp"):
+    lines = expand(path, ROOT)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def simulate(folder, deck, record, tone_amp, tone_freq, tone_start, stop, settings):
-    say(f"{record}: {tone_amp} V at {tone_freq} Hz from {tone_start}, reltol {settings['reltol']}")
-    values = dict(settings, record=f"{record}.dat", tone_amp=tone_amp, tone_freq=tone_freq,
-                  tone_start=tone_start, tstop=stop)
+def bank_nodes(netlist):
+    """Probe names of the top plates of banks 0 and 4, as the core's netlist spells them."""
+    text = Path(netlist).read_text(errors="replace")
+    if re.search(r"\bxbank_top0_p\b", text):
+        prefix = "xdut.xcore.xbank_top"
+    elif re.search(r"^\s*\.subckt\s+bank_array\b", text, re.IGNORECASE | re.MULTILINE):
+        prefix = "xdut.xcore.xbank.top"
+    else:
+        raise SystemExit(f"chain: {netlist} holds neither the bank array nor its extracted top plates")
+    return {f"bank{bank}_{side}": f"{prefix}{bank}_{side}" for bank in (0, 4) for side in "pm"}
+
+
+def start(folder, deck, run, tone_amp, tone_freq, tone_start, stop, settings, nodes):
+    """Start one transient in its own folder and return its process."""
+    say(f"{run}: {tone_amp} V at {tone_freq} Hz from {tone_start}, reltol {settings['reltol']}")
+    values = dict(settings, **nodes, record=f"{run}.dat", residue="residue.dat", tone_amp=tone_amp,
+                  tone_freq=tone_freq, tone_start=tone_start, tstop=stop)
 
     # Write this run's deck; ngspice's option command takes no variables
     text = re.sub(r"\$(\w+)", lambda match: str(values.get(match.group(1), match.group(0))), deck)
     unknown = sorted(set(re.findall(r"\$(\w+)", text)))
     if unknown:
         raise SystemExit(f"chain: no value for {', '.join(unknown)} in benches/chain.sp")
-    (folder / f"{record}.sp").write_text(text)
-    with open(folder / f"{record}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{record}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = folder / f"{record}.dat"
-    if result.returncode != 0 or not output.is_file() or output.stat().st_size == 0:
-        raise SystemExit(f"chain: the {record} run failed (exit {result.returncode}); see {record}.log")
-    faults = log_faults((folder / f"{record}.log").read_text(errors="replace"))
+    place = folder / run
+    place.mkdir(exist_ok=True)
+    (place / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (place / f"{run}.sp").write_text(text)
+    log = open(place / f"{run}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{run}.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    log.close()
+    return process
+
+
+def finish(folder, run, process):
+    """Wait for a transient, check it, and move its records into the bench folder."""
+    code = process.wait()
+    place = folder / run
+    output = place / f"{run}.dat"
+    if code != 0 or not output.is_file() or output.stat().st_size == 0:
+        raise SystemExit(f"chain: the {run} run failed (exit {code}); see {run}/{run}.log")
+    faults = log_faults((place / f"{run}.log").read_text(errors="replace"))
     if faults:
-        raise SystemExit(f"chain: the {record} run reported {faults[0]!r}; see {record}.log")
+        raise SystemExit(f"chain: the {run} run reported {faults[0]!r}; see {run}/{run}.log")
+    output.replace(folder / f"{run}.dat")
+    say(f"{run}: done")
+
+
+def simulate(folder, deck, runs, nodes):
+    """Run transients side by side, one ngspice process and folder each."""
+    processes = {run: start(folder, deck, run, *arguments, nodes) for run, arguments in runs.items()}
+    try:
+        for run, process in processes.items():
+            finish(folder, run, process)
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
 
 
 def worse_phase(folder):
@@ -94,21 +132,24 @@ def worse_phase(folder):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    deck = deck_text(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    netlist = environment("SIGNOFF_NETLIST")
+    deck = deck_text(environment("SIGNOFF_HEADER"), netlist)
+    nodes = bank_nodes(netlist)
 
-    # Run the tone-free, null and 1 MHz transients
-    simulate(folder, deck, "quiet", 0, "1e6", "240n", NULL_STOP, COARSE)
-    for phase, start in TONE_START.items():
-        simulate(folder, deck, f"null_{phase}", AMP, "40e6", start, NULL_STOP, COARSE)
-    simulate(folder, deck, "tone_1m", AMP, "1e6", "240n", TONE_STOP, COARSE)
+    # Run the tone-free, null and 1 MHz transients side by side
+    simulate(folder, deck, {
+        "quiet": (0, "1e6", "240n", NULL_STOP, COARSE),
+        **{f"null_{phase}": (AMP, "40e6", start_time, NULL_STOP, COARSE) for phase, start_time in TONE_START.items()},
+        "tone_1m": (AMP, "1e6", "240n", TONE_STOP, COARSE),
+    }, nodes)
+    (folder / "tone_1m" / "residue.dat").replace(folder / "residue.dat")
 
     # Rerun the worse null phase with a tenth of the tolerance and half the step
     try:
         phase = worse_phase(folder)
     except MeasurementError as error:
         raise SystemExit(f"chain: {error}")
-    simulate(folder, deck, f"null_{phase}_fine", AMP, "40e6", TONE_START[phase], NULL_STOP, FINE)
+    simulate(folder, deck, {f"null_{phase}_fine": (AMP, "40e6", TONE_START[phase], NULL_STOP, FINE)}, nodes)
 
     # Measure
     post = [sys.executable, str(ROOT / "tools" / "chain_post.py"), "--amp", str(AMP), "--freq", "1e6",

@@ -46,10 +46,10 @@ xload_share_a channel share_a channel 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 a
 xload_share_a_b channel share_a_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8
 xload_share_b channel share_b channel 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8
 xload_share_b_b channel share_b_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8
-xload_reset_a channel reset_a channel 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8
-xload_reset_a_b channel reset_a_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8
-xload_reset_b channel reset_b channel 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8
-xload_reset_b_b channel reset_b_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8
+xload_reset_a channel reset_a channel 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8
+xload_reset_a_b channel reset_a_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=8
+xload_reset_b channel reset_b channel 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8
+xload_reset_b_b channel reset_b_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=8
 xload_cmfb_1 channel cmfb_1 channel 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8
 xload_cmfb_1_b channel cmfb_1_b channel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8
 xload_cmfb_2 channel cmfb_2 channel 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8
@@ -58,9 +58,9 @@ xload_cmfb_2_b channel cmfb_2_b channel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 a
 xload_adc_sample channel adc_sample channel 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2
 xload_adc_sample_inv adc_sample 0 0 vdd vdd adc_sample_b sky130_fd_sc_hd__inv_2
 xload_adc_sample_b channel adc_sample_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2
-xload_adc_clear channel adc_clear channel 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2
+xload_adc_clear channel adc_clear channel 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2
 xload_adc_clear_inv adc_clear 0 0 vdd vdd adc_clear_b sky130_fd_sc_hd__inv_2
-xload_adc_clear_b channel adc_clear_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2
+xload_adc_clear_b channel adc_clear_b channel vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2
 * reset switches of the gm bias resistors and the CMFB gate node
 xload_rst channel rst channel 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4
 

@@ -1,4 +1,4 @@
-aitsinc mismatch: 1 MHz tone, twenty output samples
+aitsinc mismatch: 1 MHz tone, ten output samples over one period
 
 .include spice/aitsinc.spice
 .include spice/sequencer_cosim.spice
@@ -10,7 +10,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 klu
 save v(adcp) v(adcm) v(adc_sample)
-tran 50p 2.47u 0 250p
+tran 50p 1.47u 0 250p
 let outd = v(adcp) - v(adcm)
 wrdata tone_1m.dat outd v(adc_sample)
 .endc

@@ -27,8 +27,13 @@ rload_p out_p vcm 1k noisy=0
 rload_m out_m vcm 1k noisy=0
 
 .control
-noise v(out_p, out_m) vin lin 1 1meg 1meg
+* run one point at 1 MHz and keep every device's contribution in the noise1 plot
+noise v(out_p, out_m) vin lin 1 1meg 1meg 1
 setplot noise1
+
+* write the contributions for the table of largest terms (tools/noise_table.py)
+print all > noise_contributions.txt
+
 let vn_nv = inoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 .endc

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry records a failure met while designing the first cut, its cause and
-the fix. Figures name the run that showed them; all are schematic simulations.
+Each entry records a failure met while designing, its cause and the fix.
+Figures name the run that showed them, and say whether the core was the
+schematic or the extracted layout. Entries up to the numerical-floor check come
+from the first cut, where every simulation was of schematics.
 
 Input current low at ss_cold
 ----------------------------
@@ -156,3 +158,139 @@ with a 125 ps cap and the fine one at 1e-4 with 62.5 ps. The three corners
 then agree within 1 dB (``signoff sim``, chain). Because ngspice had gone on
 after the option error, the bench now also fails a run whose log holds an
 error or the co-simulation's warning that it has stopped.
+
+Bank reset and ADC clear left part of the previous sample at ss_cold
+--------------------------------------------------------------------
+
+In the first cut the bank reset (NMOS 4/0.15 and PMOS 8/0.35, about 3 kohm
+at ss_cold) left 0.6 to 1% of the previous sample on a 2 pF bank after its
+five clocks, and the ADC model's clear (1/0.15 and 2/0.35) left up to half of
+what remained on the 1 pF. SINAD at ss_cold read 51.6 dB against 79.8 dB at
+tt, and the same with a tenth of the tolerance. The reset switches were doubled
+(NMOS 8/0.15, PMOS 16/0.35, about 1.5 kohm) with inv_4 and inv_2 drivers, and
+the ADC clear switches made the same size. The chain bench now prints the
+memory of each phase, the slope of the value left after it against the value
+held before it: 0.0002% after the bank resets and 0.0055% after the clear at
+ss_cold (schematic core, ``signoff sim`` chain). SINAD at ss_cold rose to
+67.5 dB.
+
+Stacked via opens at the resistor contacts
+------------------------------------------
+
+The first LVS of the drawn core found both ends of the gm bias resistors
+missing from ``vbias_gm``. Magic cuts a via3 only on the 0.01 um grid, and the
+via centres over the resistor contacts fell on the half grid, so the GDS held
+no cut. Every via3 centre in ``layout/core.tcl`` is now rounded to 0.01 um.
+
+Floating gate finger in the NMOS cascode
+----------------------------------------
+
+LVS found an extra transistor in the 16/0.25 two-finger cascode. For channel
+lengths under 0.3 um the kit's generator puts the gate contacts on alternate
+ends, so a strap on one end reached only half of the fingers. Such devices now
+have both ends' gate straps joined on metal2.
+
+Bank capacitance read 4.5% high
+-------------------------------
+
+With the generator's full-plate top contact, Magic counted the metal4 over the
+bottom plate as wiring inside the MIM and extracted 86.8 fF more on each 2 pF
+bank (design review V7), which would have cost about 0.4 dB of gain. The top
+contact is drawn as a 0.32 um strip at the edge of the capm, with the
+generator's ``ccov`` option, and the switch wiring was shortened. Each bank
+now extracts within 0.41% of its device value (``make layout``).
+
+Unequal integrate lines
+-----------------------
+
+In the first layout the lines of the outer bank columns read 0.5 fF low,
+because the group B share and reset tracks ended at the last group B column,
+and joined gate straps added 1.4 fF to every ``int_b`` line. The shared tracks
+now run the whole array and straps are joined only where the contacts
+alternate. The 16 extracted line capacitances now lie within 0.50 fF
+(``make layout``).
+
+Device rows placed off the grid
+-------------------------------
+
+Tcl divided the total width by the finger count in integers, so some devices
+were placed 0.5 um off and metal1 spacing errors followed. The division is now
+done in floating point.
+
+Bias resistor length off
+------------------------
+
+Magic reads the generator's serpentine resistor as its legs plus 0.9 um, but
+reads 3.6 um more when a leg is not on the 0.01 um grid. Legs of 37.48 um give
+an extracted length of 1500.11 um against the schematic's 1500 um.
+
+Switching lines coupled to one side of the share bus
+----------------------------------------------------
+
+The first whole-sampler run on the extracted core read a SINAD of 31.4 dB at
+tt, against 75.2 dB on the schematic. A tone-free run showed the differential
+output alternating between -2.70 mV on group A samples and +2.33 mV on group B
+samples. The edge tracks of the switching band ran beside the share bus along
+the whole array, so ``share_a`` coupled 16.7 fF to ``outm`` and 3.2 fF to
+``outp``, and ``reset_b_b`` 14.4 fF to ``outp`` and 0.9 fF to ``outm``. The
+rising edge of ``share_a`` put about 24 fC more on one side of the sharing
+group, which the ADC sample kept. A metal3 vss shield now runs on each side of
+the switching band, and ``make layout`` fails when any switching line couples
+more than 0.2 fF more to a p net than to its m twin. The worst difference is
+now 0.021 fF, and SINAD at tt on the extracted core is 74.7 dB
+(``signoff sim`` chain).
+
+Extracted fingers doubled the simulation time
+---------------------------------------------
+
+Magic writes each finger of a multi-finger device as its own transistor, so the
+extracted core held 344 devices against 156 in the schematic, and a 0.6 us
+chain transient took 51.7 CPU seconds against about 40 on the schematic. The
+layout build now merges the parallel fingers of each device into one instance
+with the summed width, areas and finger count (``tools/merge_fingers.py``),
+which sign-off simulates and matches by LVS. The same transient takes 34.5 CPU
+seconds.
+
+pcs_g stranded after power-up
+-----------------------------
+
+In the first start-up runs pcs_g rose with the supply during the ramp, and the
+5 uA current-source replica with a minimum reset switch left it 94 mV high
+200 ns after the ramp, so the output common mode collapsed to 0.35 V. The
+replica now carries 20 uA in four fingers of the trimmed width, and the pcs_g
+reset switch is 2/0.15 with a 4/0.35 PMOS (``signoff sim`` startup).
+
+gm gates not settled in reset
+-----------------------------
+
+The 5 uA gm input replica drove about 9 pF of gates and coupling capacitors
+through reset and left an 8.6 mV gate error at tt at release. The replica now
+carries 20 uA in four fingers, which leaves 0.011 mV. Widening the replica as
+one finger had shifted its ratio and unbalanced the common-mode current by
+3.8 uA at tt, so each finger keeps the trimmed width.
+
+CMFB refresh charge over budget
+-------------------------------
+
+The 20 fF refresh capacitors took 1.20% of a bank's charge a window, over the
+1% budget, because the capacitor's plate wiring adds to it and the bank holds
+less than the output node by its switch drop. The capacitors are now 2.1 um
+(about 10 fF), which takes 0.61 to 0.80% over the corners (``signoff sim``
+cmfb, extracted core).
+
+CMFB loop slower than its sizing note
+-------------------------------------
+
+The cmfb bench found a decay of 0.94 a window, where the first cut's comment
+promised settling in ten windows, because pcs_g's 2.3 pF of gate load sets the
+loop. One refresh set is always on the outputs and senses them, so the 100 fF
+sense capacitors were removed, which gives 0.92 a window with no overshoot.
+
+CMFB bench started from floating outputs
+----------------------------------------
+
+With every phase low in the operating point, the gm outputs of the cmfb bench
+started near 1.5 V and kicked pcs_g as they fell at the first edge. The bench
+now sets the outputs to 0.8 V with ``.ic`` and holds reset for 100 ns. Its
+refresh-charge figure is taken from capacitance times plate voltage, because
+ngspice gives a switch's current without its direction.

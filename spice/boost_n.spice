@@ -26,11 +26,4 @@ xpcas_sense out vbpc load_sense vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 
 
 * compensation: 290 fF against 40 fF of cascode gate and wiring sets the dominant pole
 xcc out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* estimated wire loads
-cw_out out vss 5f
-cw_tail tail vss 2f
-cw_fold_ref fold_ref vss 2f
-cw_fold_sense fold_sense vss 2f
-cw_mirror mirror vss 2f
 .ends boost_n

@@ -26,11 +26,4 @@ xncas_sense out vbnc load_sense vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0
 * compensation to vdd, which the cascode gate is referred to: 510 fF against 60 fF of
 * cascode gate and wiring sets the dominant pole
 xcc vdd out sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* estimated wire loads
-cw_out out vss 5f
-cw_tail tail vss 2f
-cw_fold_ref fold_ref vss 2f
-cw_fold_sense fold_sense vss 2f
-cw_mirror mirror vss 2f
 .ends boost_p

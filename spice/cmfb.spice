@@ -1,17 +1,15 @@
 * switched-capacitor common-mode feedback
 .subckt cmfb vdd vss out_p out_m vcm vcmfb_ref pcs_g rst cmfb_1 cmfb_1_b cmfb_2 cmfb_2_b
 
-* sense capacitors, always on the gm outputs
-* 100 fF: five times the refresh cap, so the loop settles in about ten windows
-xcsp pcs_g out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsm pcs_g out_m sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
 * refresh capacitors, set 1 and set 2
-* 20 fF: 1% of a bank, which is the gain the refresh may take
-xcr1p ref1p_g ref1p_o sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr1m ref1m_g ref1m_o sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr2p ref2p_g ref2p_o sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr2m ref2m_g ref2m_o sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* There are no separate sense capacitors. One set is always on the gm outputs and senses them,
+* and sense capacitors would only slow the loop, which pcs_g's 2.3 pF gate load already sets.
+* 10 fF: with the wire and switches on its output plate, each set takes under 1% of a bank's
+* charge a window at every corner, the gain that the refresh may take
+xcr1p ref1p_g ref1p_o sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcr1m ref1m_g ref1m_o sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcr2p ref2p_g ref2p_o sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcr2m ref2m_g ref2m_o sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * set 1 in the loop, set 2 charged to the references (cmfb_1)
 * minimum low-Vt switches: they carry only refresh charge, small ones inject little,
@@ -52,9 +50,11 @@ xn4mg ref1m_g cmfb_2 vcmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 xp4mg ref1m_g cmfb_2_b vcmfb_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * hold the gate node at its reference in reset
-* the node sits near vdd - 0.75 V, where an NMOS alone is weak at ss_cold, so the switch is CMOS
-xnrst pcs_g rst vcmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprst pcs_g rst_b vcmfb_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the node sits near vdd - 0.75 V, where an NMOS alone is weak at ss_cold, so the switch is CMOS;
+* it is wide enough that pcs_g's 2.3 pF keeps up with the replica branch that pulls both down
+* from near vdd after power-up
+xnrst pcs_g rst vcmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprst pcs_g rst_b vcmfb_ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xninv rst_b rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpinv rst_b rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -8,48 +8,58 @@
 
 * Integrate phases. A window turns on through the NOR's direct input and turns off only
 * when the delayed copy has fallen too, so adjacent windows overlap by the buffer delay.
+* Both lines are driven by inv_4 stages, so a femtofarad of line mismatch moves an edge by
+* about 1.5 ps; the NOR drives only the first of them.
 * int0
 xint0_delay s_int0 vss vss vdd vdd int0_delayed sky130_fd_sc_hd__buf_1  ; buf_1: about 100 ps at tt, most of the overlap
-xint0_nor s_int0 int0_delayed vss vss vdd vdd int0_b sky130_fd_sc_hd__nor2_2  ; nor2_2: two 8 um PMOS gates, about 50 fF, with edges near 100 ps
-xint0_inv int0_b vss vss vdd vdd int0 sky130_fd_sc_hd__inv_1  ; inv_1: two 4 um NMOS gates, about 15 fF
+xint0_nor s_int0 int0_delayed vss vss vdd vdd int0_n sky130_fd_sc_hd__nor2_1  ; nor2_1: drives one inv_4 input, about 10 fF
+xint0_inv int0_n vss vss vdd vdd int0 sky130_fd_sc_hd__inv_4  ; inv_4: two 4 um NMOS gates and the line, about 1.5 ps per fF
+xint0_inv_b int0 vss vss vdd vdd int0_b sky130_fd_sc_hd__inv_4  ; inv_4: two 8 um PMOS gates, about 50 fF, with edges near 80 ps
 * int1
 xint1_delay s_int1 vss vss vdd vdd int1_delayed sky130_fd_sc_hd__buf_1
-xint1_nor s_int1 int1_delayed vss vss vdd vdd int1_b sky130_fd_sc_hd__nor2_2
-xint1_inv int1_b vss vss vdd vdd int1 sky130_fd_sc_hd__inv_1
+xint1_nor s_int1 int1_delayed vss vss vdd vdd int1_n sky130_fd_sc_hd__nor2_1
+xint1_inv int1_n vss vss vdd vdd int1 sky130_fd_sc_hd__inv_4
+xint1_inv_b int1 vss vss vdd vdd int1_b sky130_fd_sc_hd__inv_4
 * int2
 xint2_delay s_int2 vss vss vdd vdd int2_delayed sky130_fd_sc_hd__buf_1
-xint2_nor s_int2 int2_delayed vss vss vdd vdd int2_b sky130_fd_sc_hd__nor2_2
-xint2_inv int2_b vss vss vdd vdd int2 sky130_fd_sc_hd__inv_1
+xint2_nor s_int2 int2_delayed vss vss vdd vdd int2_n sky130_fd_sc_hd__nor2_1
+xint2_inv int2_n vss vss vdd vdd int2 sky130_fd_sc_hd__inv_4
+xint2_inv_b int2 vss vss vdd vdd int2_b sky130_fd_sc_hd__inv_4
 * int3
 xint3_delay s_int3 vss vss vdd vdd int3_delayed sky130_fd_sc_hd__buf_1
-xint3_nor s_int3 int3_delayed vss vss vdd vdd int3_b sky130_fd_sc_hd__nor2_2
-xint3_inv int3_b vss vss vdd vdd int3 sky130_fd_sc_hd__inv_1
+xint3_nor s_int3 int3_delayed vss vss vdd vdd int3_n sky130_fd_sc_hd__nor2_1
+xint3_inv int3_n vss vss vdd vdd int3 sky130_fd_sc_hd__inv_4
+xint3_inv_b int3 vss vss vdd vdd int3_b sky130_fd_sc_hd__inv_4
 * int4
 xint4_delay s_int4 vss vss vdd vdd int4_delayed sky130_fd_sc_hd__buf_1
-xint4_nor s_int4 int4_delayed vss vss vdd vdd int4_b sky130_fd_sc_hd__nor2_2
-xint4_inv int4_b vss vss vdd vdd int4 sky130_fd_sc_hd__inv_1
+xint4_nor s_int4 int4_delayed vss vss vdd vdd int4_n sky130_fd_sc_hd__nor2_1
+xint4_inv int4_n vss vss vdd vdd int4 sky130_fd_sc_hd__inv_4
+xint4_inv_b int4 vss vss vdd vdd int4_b sky130_fd_sc_hd__inv_4
 * int5
 xint5_delay s_int5 vss vss vdd vdd int5_delayed sky130_fd_sc_hd__buf_1
-xint5_nor s_int5 int5_delayed vss vss vdd vdd int5_b sky130_fd_sc_hd__nor2_2
-xint5_inv int5_b vss vss vdd vdd int5 sky130_fd_sc_hd__inv_1
+xint5_nor s_int5 int5_delayed vss vss vdd vdd int5_n sky130_fd_sc_hd__nor2_1
+xint5_inv int5_n vss vss vdd vdd int5 sky130_fd_sc_hd__inv_4
+xint5_inv_b int5 vss vss vdd vdd int5_b sky130_fd_sc_hd__inv_4
 * int6
 xint6_delay s_int6 vss vss vdd vdd int6_delayed sky130_fd_sc_hd__buf_1
-xint6_nor s_int6 int6_delayed vss vss vdd vdd int6_b sky130_fd_sc_hd__nor2_2
-xint6_inv int6_b vss vss vdd vdd int6 sky130_fd_sc_hd__inv_1
+xint6_nor s_int6 int6_delayed vss vss vdd vdd int6_n sky130_fd_sc_hd__nor2_1
+xint6_inv int6_n vss vss vdd vdd int6 sky130_fd_sc_hd__inv_4
+xint6_inv_b int6 vss vss vdd vdd int6_b sky130_fd_sc_hd__inv_4
 * int7
 xint7_delay s_int7 vss vss vdd vdd int7_delayed sky130_fd_sc_hd__buf_1
-xint7_nor s_int7 int7_delayed vss vss vdd vdd int7_b sky130_fd_sc_hd__nor2_2
-xint7_inv int7_b vss vss vdd vdd int7 sky130_fd_sc_hd__inv_1
+xint7_nor s_int7 int7_delayed vss vss vdd vdd int7_n sky130_fd_sc_hd__nor2_1
+xint7_inv int7_n vss vss vdd vdd int7 sky130_fd_sc_hd__inv_4
+xint7_inv_b int7 vss vss vdd vdd int7_b sky130_fd_sc_hd__inv_4
 
 * Share and reset phases; a clock of slack on each side, so plain inverters serve
 xshare_a_inv_b s_share_a vss vss vdd vdd share_a_b sky130_fd_sc_hd__inv_2  ; inv_2: eight 8 um PMOS gates, about 200 fF, with a 0.5 ns edge
 xshare_a_inv share_a_b vss vss vdd vdd share_a sky130_fd_sc_hd__inv_1  ; inv_1: eight 4 um NMOS gates, about 50 fF
 xshare_b_inv_b s_share_b vss vss vdd vdd share_b_b sky130_fd_sc_hd__inv_2
 xshare_b_inv share_b_b vss vss vdd vdd share_b sky130_fd_sc_hd__inv_1
-xreset_a_inv_b s_reset_a vss vss vdd vdd reset_a_b sky130_fd_sc_hd__inv_2
-xreset_a_inv reset_a_b vss vss vdd vdd reset_a sky130_fd_sc_hd__inv_1
-xreset_b_inv_b s_reset_b vss vss vdd vdd reset_b_b sky130_fd_sc_hd__inv_2
-xreset_b_inv reset_b_b vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1
+xreset_a_inv_b s_reset_a vss vss vdd vdd reset_a_b sky130_fd_sc_hd__inv_4  ; inv_4: eight 16 um PMOS gates, about 0.8 pF, with edges near 2 ns
+xreset_a_inv reset_a_b vss vss vdd vdd reset_a sky130_fd_sc_hd__inv_2  ; inv_2: eight 8 um NMOS gates, about 0.2 pF
+xreset_b_inv_b s_reset_b vss vss vdd vdd reset_b_b sky130_fd_sc_hd__inv_4
+xreset_b_inv reset_b_b vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_2
 
 * CMFB phases. Each turns on only when its delayed copy has risen and turns off at
 * once, so the two sets of refresh switches break before they make.

@@ -11,9 +11,10 @@ xcac_m inm gate_m sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 xrb_p vbias_gm gate_p vss sky130_fd_pr__res_high_po w=0.35 l=1500
 xrb_m vbias_gm gate_m vss sky130_fd_pr__res_high_po w=0.35 l=1500
 
-* bias resistor bypass for reset, minimum size to keep the gate load low
-xsw_p gate_p rst vbias_gm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw_m gate_m rst vbias_gm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias resistor bypass for reset: low Vt, because a standard device is nearly off at the gate's
+* 0.6 V at ss_cold; 2 um settles the gate in reset and adds about 3 fF to it
+xsw_p gate_p rst vbias_gm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_m gate_m rst vbias_gm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input devices: 0.7 mS at 60 uA, and W*L = 72 um2 for a Vth sigma of 0.4 mV
 xin_p ncas_s_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
@@ -34,18 +35,4 @@ xpc_m out_m pcas_g_m pcas_s_m vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 a
 * W*L = 200 um2 so that their share of the offset matches the input devices'
 xcs_p pcas_s_p pcs_g vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcs_m pcas_s_m pcs_g vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-
-* estimated wire loads
-cw_out_p out_p vss 30f
-cw_out_m out_m vss 30f
-cw_gate_p gate_p vss 5f
-cw_gate_m gate_m vss 5f
-cw_ncas_s_p ncas_s_p vss 5f
-cw_ncas_s_m ncas_s_m vss 5f
-cw_pcas_s_p pcas_s_p vss 5f
-cw_pcas_s_m pcas_s_m vss 5f
-cw_ncas_g_p ncas_g_p vss 5f
-cw_ncas_g_m ncas_g_m vss 5f
-cw_pcas_g_p pcas_g_p vss 5f
-cw_pcas_g_m pcas_g_m vss 5f
 .ends gm

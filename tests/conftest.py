@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 CLOCK_EDGE = 100e-12
 GATE_HIGH = 1.8
+FRAME = 200e-9
 
 
 def pytest_ignore_collect(collection_path, config):
@@ -35,6 +36,25 @@ def write_wrdata(path, names, columns):
     lines += ["".join(f"{value: .8e}  " for value in row).rstrip() for row in table]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def phase_record(memory, offset=0.4e-3, phases=8, step=0.1e-9):
+    """A held signal cleared once a period, keeping `memory` of its value, with a gate."""
+    time = np.arange(0, phases * FRAME, step)
+    gate = np.zeros_like(time)
+    signal = np.zeros_like(time)
+    for number in range(phases):
+        start = number * FRAME
+        value = 0.08 * np.sin(2 * np.pi * 0.37 * number + 0.4)
+        rise, fall = start + 120e-9, start + 150e-9
+        holding = (time >= start) & (time < rise)
+        signal[holding] = value
+        clearing = (time >= rise) & (time < fall)
+        signal[clearing] = value * np.exp(-(time[clearing] - rise) / 3e-9)
+        after = (time >= fall) & (time < start + FRAME)
+        signal[after] = memory * value + offset
+        gate[(time >= rise) & (time < fall)] = GATE_HIGH
+    return time, signal, gate
 
 
 class AdcRecord:
@@ -151,5 +171,5 @@ def garble(path, row=40, text="1.2e-07  0.0x3  1.8"):
 
 @pytest.fixture(name="helpers")
 def helpers_fixture():
-    return SimpleNamespace(record=AdcRecord, run=run_tool, process=run_process, figures=figures, fails=assert_fails,
+    return SimpleNamespace(record=AdcRecord, phase_record=phase_record, run=run_tool, process=run_process, figures=figures, fails=assert_fails,
                            garble=garble, wrdata=write_wrdata)

@@ -31,6 +31,15 @@ def null(shift, decay=0.0):
     return value
 
 
+def write_residue(folder, helpers, clear=5e-4, reset_a=2e-4, reset_b=8e-4):
+    time, clear_signal, clear_gate = helpers.phase_record(clear)
+    columns = [time, clear_signal, clear_gate]
+    for memory in (reset_a, reset_b):
+        columns += helpers.phase_record(memory, offset=-1e-3)[1:]
+    names = ["time", "adcd", "v(adc_clear)", "bank0", "v(xdut.reset_a)", "bank4", "v(xdut.reset_b)"]
+    return helpers.wrdata(folder / "residue.dat", names, columns)
+
+
 def write_chain(folder, helpers, shift_0, shift_90, fine_phase, fine_shift, decay=0.0):
     records = {
         "quiet": helpers.record(quiet),
@@ -41,6 +50,7 @@ def write_chain(folder, helpers, shift_0, shift_90, fine_phase, fine_shift, deca
     }
     for name, record in records.items():
         record.write(folder / f"{name}.dat")
+    write_residue(folder, helpers)
     return records
 
 
@@ -64,6 +74,26 @@ def test_figures_of_a_chain(tmp_path, helpers, shift_0, shift_90, fine_phase):
     assert found["null_depth_half_db"] == pytest.approx(depth(worse), abs=1e-3)
     assert found["null_halves_delta_db"] == pytest.approx(0, abs=1e-3)
     assert found["spur_nominal_dbc"] == pytest.approx(20 * math.log10(MISMATCH), abs=1e-3)
+    assert found["null_depth_any_phase_db"] == pytest.approx(
+        20 * math.log10(TONE / math.hypot(shift_0, shift_90)), abs=1e-3)
+
+
+def test_residue_at_thirty_degrees_gives_the_worst_phase(tmp_path, helpers):
+    residue = 100e-6
+    angle = math.radians(30)
+    write_chain(tmp_path, helpers, residue * math.cos(angle), -residue * math.sin(angle), "0", residue * math.cos(angle))
+    found = helpers.figures(helpers.run("chain_post.py", *ARGUMENTS, folder=tmp_path))
+    assert found["null_depth_any_phase_db"] == pytest.approx(depth(residue), abs=1e-3)
+    assert found["null_depth_db"] == pytest.approx(depth(residue * math.cos(angle)), abs=1e-3)
+
+
+@pytest.mark.parametrize("reset_a, reset_b", [(2e-4, 8e-4), (8e-4, 2e-4)])
+def test_worst_reset_memory(tmp_path, helpers, reset_a, reset_b):
+    write_chain(tmp_path, helpers, 50e-6, 120e-6, "90", 120e-6)
+    write_residue(tmp_path, helpers, clear=5e-4, reset_a=reset_a, reset_b=reset_b)
+    found = helpers.figures(helpers.run("chain_post.py", *ARGUMENTS, folder=tmp_path))
+    assert found["reset_residue_pct"] == pytest.approx(0.08, rel=1e-3)
+    assert found["clear_residue_pct"] == pytest.approx(0.05, rel=1e-3)
 
 
 def test_fine_rerun_of_the_better_phase_when_both_agree(tmp_path, helpers):
@@ -110,7 +140,7 @@ def test_null_equal_to_quiet_fails(tmp_path, helpers):
     helpers.fails(helpers.run("chain_post.py", *ARGUMENTS, folder=tmp_path), "null depth at 90 degrees")
 
 
-@pytest.mark.parametrize("name", ["quiet", "null_90", "tone_1m", "null_90_fine"])
+@pytest.mark.parametrize("name", ["quiet", "null_90", "tone_1m", "null_90_fine", "residue"])
 def test_missing_file_fails(tmp_path, helpers, name):
     write_chain(tmp_path, helpers, 50e-6, 120e-6, "90", 120e-6)
     (tmp_path / f"{name}.dat").unlink()
@@ -151,6 +181,7 @@ def test_unset_run_folder_fails(helpers):
 def test_runs_as_a_command(tmp_path, helpers):
     write_chain(tmp_path, helpers, 50e-6, 120e-6, "90", 120e-6)
     result = helpers.process("chain_post.py", *ARGUMENTS, folder=tmp_path)
-    assert list(helpers.figures(result)) == ["gain_db", "sinad_db", "null_depth_db", "null_depth_half_db",
-                                              "null_halves_delta_db", "spur_nominal_dbc"]
+    assert list(helpers.figures(result)) == ["gain_db", "sinad_db", "null_depth_db", "null_depth_any_phase_db",
+                                              "null_depth_half_db", "null_halves_delta_db", "spur_nominal_dbc",
+                                              "clear_residue_pct", "reset_residue_pct"]
     assert "samples" in result.stderr

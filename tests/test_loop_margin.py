@@ -101,3 +101,18 @@ def test_runs_as_a_command(tmp_path, helpers):
     write_loop(tmp_path, helpers, "ncas_p", two_pole(FREQUENCY))
     result = helpers.process("loop_margin.py", "ncas_p", folder=tmp_path)
     assert list(helpers.figures(result)) == ["pm_ncas_p", "ugf_ncas_p_mhz"]
+
+
+@pytest.mark.parametrize("seconds", [(100e6, 200e6), (200e6, 100e6)])
+def test_worst_is_the_least_margin(tmp_path, helpers, seconds):
+    names = ["ncas_p", "pcas_m"]
+    for name, second in zip(names, seconds):
+        write_loop(tmp_path, helpers, name, two_pole(FREQUENCY, second=second))
+    found = helpers.figures(helpers.run("loop_margin.py", "--worst", *names, folder=tmp_path))
+    assert found["pm_ncas_p"] != pytest.approx(found["pm_pcas_m"], abs=1)
+    assert found["pm_worst"] == min(found["pm_ncas_p"], found["pm_pcas_m"])
+
+
+def test_worst_only_when_asked(tmp_path, helpers):
+    write_loop(tmp_path, helpers, "ncas_p", two_pole(FREQUENCY))
+    assert "pm_worst" not in helpers.figures(helpers.run("loop_margin.py", "ncas_p", folder=tmp_path))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from waveform import falling_crossings, held_samples, read_table, read_transient, value_at
+from waveform import falling_crossings, held_samples, read_table, read_transient, rising_crossings, value_at
 
 
 def tone(times, groups):
@@ -35,6 +35,12 @@ def test_falling_crossings_at_mid_edge(record):
     crossings = falling_crossings(record.time, record.gate)
     assert crossings.size == record.falls.size
     assert np.allclose(crossings, record.falls + 50e-12, rtol=0, atol=1e-13)
+
+
+def test_rising_crossings_at_mid_edge(record):
+    crossings = rising_crossings(record.time, record.gate)
+    assert crossings.size == record.rises.size
+    assert np.allclose(crossings, record.rises + 50e-12, rtol=0, atol=1e-13)
 
 
 def test_given_threshold_moves_the_crossing(record):

@@ -1,11 +1,15 @@
 """Chain bench figures."""
 
+import math
+
 import numpy as np
 
 from adc_samples import (record_arguments, check_same_times, gain_db,
                          interleave_spur_dbc, read_samples)
 from measure import MeasurementError, decibels, emit, progress, run, run_folder
+from residue import memory_pct
 from sinefit import fit_sine
+from waveform import read_table
 
 PHASES = ("0", "90")
 AGREEMENT_DB = 1.0
@@ -16,6 +20,32 @@ def null_depths(amplitude, quiet, nulls):
     baseline = np.mean(quiet)
     return {phase: decibels(amplitude, abs(np.mean(values) - baseline), f"null depth at {phase} degrees")
             for phase, values in nulls.items()}
+
+
+def residues(quiet, nulls):
+    """Aliased residue of each null phase against the tone-free run (V)."""
+    baseline = np.mean(quiet)
+    return {phase: np.mean(values) - baseline for phase, values in nulls.items()}
+
+
+def any_phase_depth(amplitude, residue_0, residue_90):
+    """Null depth at the worst tone phase (dB).
+
+    A residue R cos(p + q) read at p = 0 and p = 90 degrees gives R cos q and -R sin q, so R is
+    the root of the sum of their squares.
+    """
+    return decibels(amplitude, math.hypot(residue_0, residue_90), "null depth at the worst phase")
+
+
+def phase_memories(path):
+    """Memory of the ADC clear and the worst of the two group resets (%), from the residue record."""
+    _, data = read_table(path, 7)
+    time = data[:, 0]
+    clear = memory_pct(time, data[:, 1], data[:, 2])
+    resets = [memory_pct(time, data[:, column], data[:, column + 1]) for column in (3, 5)]
+    progress(f"{path.name}: memory {clear:.4f}% after the ADC clear, "
+             + ", ".join(f"{value:.4f}%" for value in resets) + " after the group A and B resets")
+    return clear, max(resets)
 
 
 def fine_phase(folder):
@@ -70,6 +100,9 @@ def main():
         raise MeasurementError(f"null depth at {phase} degrees is {depths[phase]:.2f} dB, "
                                f"{fine_depth:.2f} dB with the fine step: no numerical floor")
     depth = depths[worse]
+    residue = residues(records["quiet"], nulls)
+    any_phase = any_phase_depth(fit.amplitude, residue["0"], residue["90"])
+    progress(f"null depth {any_phase:.2f} dB at the worst phase")
 
     # Repeat on the second half of the null records to expose a start-up transient
     half = null_times.size // 2
@@ -78,12 +111,18 @@ def main():
     half_depth = min(half_depths.values())
     progress(f"null depth {half_depth:.2f} dB from the second half of {null_times.size} samples")
 
+    # Measure what the resets and the ADC clear leave of the previous sample
+    clear_memory, reset_memory = phase_memories(folder / "residue.dat")
+
     emit("gain_db", gain)
     emit("sinad_db", sinad)
     emit("null_depth_db", depth)
+    emit("null_depth_any_phase_db", any_phase)
     emit("null_depth_half_db", half_depth)
     emit("null_halves_delta_db", abs(depth - half_depth))
     emit("spur_nominal_dbc", spur)
+    emit("clear_residue_pct", clear_memory)
+    emit("reset_residue_pct", reset_memory)
 
 
 if __name__ == "__main__":

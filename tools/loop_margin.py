@@ -50,6 +50,7 @@ def margin(path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("loops", nargs="+", help="loop names, read from loop_NAME.dat")
+    parser.add_argument("--worst", action="store_true", help="also print pm_worst, the least margin")
     arguments = parser.parse_args()
     folder = run_folder()
 
@@ -57,6 +58,8 @@ def main():
     for name, (unity, degrees) in results.items():
         emit(f"pm_{name}", degrees)
         emit(f"ugf_{name}_mhz", unity / 1e6)
+    if arguments.worst:
+        emit("pm_worst", min(degrees for _, degrees in results.values()))
 
 
 if __name__ == "__main__":

@@ -49,10 +49,22 @@ def read_transient(path, columns):
 
 def falling_crossings(time, values, threshold=None):
     """Interpolated times at which `values` falls through `threshold` (half its maximum by default)."""
+    return _crossings(time, values, threshold, falling=True)
+
+
+def rising_crossings(time, values, threshold=None):
+    """Interpolated times at which `values` rises through `threshold` (half its maximum by default)."""
+    return _crossings(time, values, threshold, falling=False)
+
+
+def _crossings(time, values, threshold, falling):
     if threshold is None:
         threshold = 0.5 * np.max(values)
     above = values >= threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
     start, end = values[index], values[index + 1]
     fraction = (start - threshold) / (start - end)
     return time[index] + fraction * (time[index + 1] - time[index])
