@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-3 klu
 save v(vdd) v(rst_n) v(xdut.s_cmfb_1) v(xdut.out_p) v(xdut.out_m) v($gate_p) v($gate_m) v(xdut.vbias_gm) i(vdd)
-tran 25p 1.15u 0 125p
+tran 25p 1.65u 0 125p
 
 * supply current drawn, positive
 let supply_current = -i(vdd)

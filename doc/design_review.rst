@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and who worked concrete cases through it by hand.
 A second reading of the plan and the specification added two cases (C1, C2).
+The first cut was then reviewed by simulation, with a further reading of the
+plan's layout and bench sections against the built netlists (V1 to V7).
 Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the row says so and the item
 stands in ``signoff/pending``.
@@ -27,8 +29,9 @@ stands in ``signoff/pending``.
        same way in every window, and break before they make. The share each
        bank loses (about 1%) is a gain term.
      - Chain bench: ``null_depth_db`` and ``spur_nominal_dbc`` (the 4 MHz
-       spur of the 1 MHz run without mismatch). The cmfb bench figure of the
-       charge removed per window is not built yet.
+       spur of the 1 MHz run without mismatch). The cmfb bench prints
+       ``refresh_charge_pct``, the differential charge a refresh set takes
+       from a bank in a window (0.61 to 0.80% over the corners, budget 1%).
    * - R2
      - A tone started with ngspice's SIN phase sits in the operating point, so
        the AC coupling turns it into a step that decays over microseconds.
@@ -45,16 +48,20 @@ stands in ``signoff/pending``.
        transconductor stays off for tens of microseconds after power-up.
      - High
      - An NMOS switch across each bias resistor, closed while ``rst_n`` is low.
-     - Startup bench and row: not built yet.
+     - Startup bench and row (``settle_us``, with ``gate_error_mv`` logged
+       beside it). The bypass switch had to become a 2/0.15 low-Vt device,
+       because a minimum standard device left the gates 20 mV low at ss_cold
+       (see the design failures).
    * - R4
      - With no bank integrating in reset, the gm outputs float and rail.
      - High
      - While ``rst_n`` is low, ``int0`` and ``reset_a`` (and ``reset_b``) are
        high, so bank 0 holds the outputs at vcm. Reset is released at a frame
        boundary, and some integrate phase is high in every state.
-     - Sequencer RTL reset state; chain runs start in reset. The reset run
-       (first four samples after release at ss_cold and ff_hot) is not built
-       yet.
+     - Sequencer RTL reset state; chain runs start in reset. ``make reset``
+       runs every sample of the 12-sample mismatch draw at ss_cold and
+       ff_hot and checks that the first four samples after release lie within
+       1 mV of the settled output; its result is in ``doc/records.rst``.
    * - R5
      - The tone-free run is symmetric, so repeating it with a finer step
        cannot expose a numerical floor.
@@ -62,8 +69,9 @@ stands in ``signoff/pending``.
      - The worse 40 MHz phase is rerun with a tenth of the tolerance and half
        the time step, and the null depth is printed only when both agree
        within 1 dB.
-     - Chain bench post script (``tools/chain_post.py``). The known-answer
-       case (1 Mohm res_high_po from each gm output to vcm) is not built yet.
+     - Chain bench post script (``tools/chain_post.py``). ``make
+       known-answer`` puts a 1 Mohm res_high_po from each gm output to vcm
+       and reads the predicted depth within 0.04 dB (``doc/records.rst``).
    * - R6
      - The leak budget was set at 40 MHz, where the real part of the output
        admittance can be negative.
@@ -109,3 +117,70 @@ stands in ``signoff/pending``.
        4 pF coupling capacitor); the switched-capacitor option is dropped.
      - Already handled by the circuit (``spice/gm.spice``); the chain bench's
        40 MHz null runs exercise it.
+   * - V1
+     - Two tone phases 90 degrees apart can read up to 3 dB deeper than the
+       worst phase, so the two-phase null figure is no measure of margin.
+     - Medium
+     - The chain prints ``null_depth_any_phase_db``, the root sum of squares
+       of the two residues, beside the locked two-phase figure, and the README
+       quotes margins on it.
+     - Unit test with a residue at 30 degrees in ``tests/test_chain_post.py``;
+       ``make known-answer`` subtracts the design's own residues phase by
+       phase and reads 1/(2 pi 40 MHz R C) within 0.04 dB. A deliberately
+       coarse step did not move the known answer by more than 0.05 dB, so
+       that part of the run is recorded as a miss (``doc/records.rst``).
+   * - V2
+     - At ss_cold the bank reset and the ADC model's clear left part of the
+       previous sample, and SINAD was 51.6 dB against 79.8 dB at tt.
+     - High
+     - The reset switches and the ADC clear switches were doubled (NMOS
+       8/0.15, PMOS 16/0.35) with stronger reset drivers.
+     - The chain prints ``reset_residue_pct`` and ``clear_residue_pct``, the
+       share of the held value left after each phase: under 0.01% at every
+       corner. SINAD at ss_cold is 66 dB against 75 dB at tt on the extracted
+       core. The remaining difference is a slow error component of about
+       60 uV, half the tone frequency in its spectrum, that is not memory of
+       the resets; it is recorded and not mended.
+   * - V3
+     - The first cut took 179 CPU minutes, with one 23-minute chain corner as
+       the critical path.
+     - High
+     - The chain's four independent transients run side by side, one ngspice
+       process and folder each; the mismatch record is one coherent period
+       (its figures agree with two periods within 0.6 dB and 0.6%); the
+       extracted core's fingers are merged into one device each.
+     - The README's CPU table and the CI time.
+   * - V4
+     - The noise budget missed its largest terms.
+     - Low
+     - The noise bench prints a table of the largest contributions at 1 MHz;
+       three design attempts are recorded.
+     - ``doc/noise.rst``. The input devices give 70% of the noise power; no
+       attempt met the 10 nV/rtHz stretch row without a cost elsewhere, and
+       the row stays in ``signoff/pending``.
+   * - V5
+     - Unequal integrate lines unbalance the two group boundaries.
+     - High
+     - Every int and int_b line runs on metal2 with equal length to its p and
+       m switch, and each is driven by an inv_4 (about 1.5 ps per fF).
+     - ``make layout`` prints the 16 extracted line capacitances and fails
+       above a 1 fF spread (0.49 fF). It also fails when a switching line
+       couples more than 0.2 fF more to a p net than to its m twin (0.02 fF).
+   * - V6
+     - Read as (peak - final) / final, the CMFB overshoot fails a well-damped
+       loop.
+     - Medium
+     - The overshoot is the recovery's excursion past its settled value, read
+       just before every integrate edge, as a percentage of the recovery.
+     - The cmfb row reads 0% at every corner. The planted fault makes the
+       refresh capacitors 2 pF, where the loop loses its DC gain and the
+       bench finds no recovery. Larger refresh capacitors up to about 1.2 pF
+       only speed the loop in this CMFB, which has no separate sense
+       capacitors, and overshoot stays near 4%.
+   * - V7
+     - Magic may count metal4 over metal3 inside each MIM.
+     - Medium
+     - It does, by 86.8 fF on a 2 pF bank with the generator's full top
+       contact. The top contact is drawn as a 0.32 um strip at the capm edge.
+     - ``make layout`` compares each bank's extracted capacitance with its
+       device value and fails above 0.5% (0.41% on all 16).
