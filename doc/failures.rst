@@ -294,3 +294,31 @@ started near 1.5 V and kicked pcs_g as they fell at the first edge. The bench
 now sets the outputs to 0.8 V with ``.ic`` and holds reset for 100 ns. Its
 refresh-charge figure is taken from capacitance times plate voltage, because
 ngspice gives a switch's current without its direction.
+
+gm gates left low at ss_cold by the bias bypass switch
+------------------------------------------------------
+
+The startup bench failed at ss_cold on the extracted core: the gm gates sat
+20 mV below their bias at the release of reset and drifted for microseconds,
+because the bypass switch across each bias resistor was a minimum standard-Vt
+NMOS, nearly off at the gate's 0.6 V at -40 C. The switch is now a 2/0.15
+low-Vt device, drawn in the layout too, and the gate error at release is
+-0.39 mV at ss_cold (CI sign-off run, startup).
+
+Startup record too short at ff_hot
+----------------------------------
+
+On the schematic at ff_hot the startup record ended 5.06 mV from the fitted
+final common mode, more than the post script's 5 mV, so the run gave no
+figure. The common mode settles by only 0.94 a window there. The record now
+runs to 1.65 us, 41 windows after release.
+
+Planted boost fault lost on the extracted core
+----------------------------------------------
+
+Once the core was drawn, the boost rows simulate the extracted netlist, so a
+patch that drops boost_n's compensation capacitor from the schematic alone no
+longer reaches the simulation (the first CI run of the drawn core also found
+its context lines stale). The fault now removes the capacitor from
+``spice/boost_n.spice`` and from ``layout/core.tcl``, and the NMOS-cascode
+margins fall to 12 degrees at tt (``signoff sim`` boost on a patched copy).

@@ -13,7 +13,7 @@ deep.
 ## Block diagram
 
 ```
-             100R   Cac                        core                              ADC load (testbench)
+             100R   Cac                        core (drawn)                      ADC load (testbench)
  inp ───/\/\───┤├──┬─────────────┐   ┌──────────────────────────────┐
                Rb  │ gm, side p  ├───┤ out_p ── int[7:0] ── 8 banks ├── share ──┬── outp ── Sadc ── 1 pF
  inm ───/\/\───┤├──┴─────────────┤   │ out_m ── int[7:0] ── 8 banks ├── share ──┼── outm ── Sadc ── 1 pF
@@ -26,69 +26,104 @@ deep.
 
 | block | file | contents |
 |---|---|---|
-| gm | `spice/gm.spice` | AC coupling (4 pF), res_high_po gate bias (1.5 Mohm) with a reset bypass, NMOS input pair, boosted NMOS and PMOS cascodes, PMOS current sources |
+| gm | `spice/gm.spice` | AC coupling (4 pF), res_high_po gate bias (1.5 Mohm) with a low-Vt reset bypass, NMOS input pair, boosted NMOS and PMOS cascodes, PMOS current sources |
 | boost_n, boost_p | `spice/boost_n.spice`, `spice/boost_p.spice` | folded-cascode gain-boost amplifiers, one per side for each cascode |
 | bank_array | `spice/bank_array.spice` | 8 banks of 2 pF per side with integrate, share and reset switches |
-| core | `spice/core.spice` | gm, four boost amplifiers and bank_array; each boost loop closes above the core |
-| cmfb | `spice/cmfb.spice` | sense capacitors and two ping-pong sets of refresh capacitors |
+| core | `spice/core.spice`, `layout/core.tcl` | gm, four boost amplifiers and bank_array, drawn as one layout; each boost loop closes above the core |
+| cmfb | `spice/cmfb.spice` | two ping-pong sets of 10 fF refresh capacitors, one of which always senses the gm outputs |
 | bias | `spice/bias.spice` | iref mirrors, gm and current-source replicas, boost references |
-| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: window overlap, CMFB break-before-make, clock input buffer |
+| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: window overlap with inv_4 line drivers, CMFB break-before-make, clock input buffer |
 | sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim |
 | aitsinc | `spice/aitsinc.spice` | the top, included by the testbenches |
 
+## Layout
+
+The core is drawn by `layout/core.tcl`, one Magic script that places the kit's
+device generators and every wire by coordinates. `make layout` writes
+`build/layout/core.gds`, extracts it with capacitance only, and checks the
+extraction. It then merges each device's parallel fingers into one instance
+(`tools/merge_fingers.py`), and that netlist is the one that sign-off matches
+by LVS and simulates.
+
+![core layout](doc/core_layout.png)
+
+The 16 bank capacitors lie in one row per side, in the column order of banks
+0, 4, 5, 1, 2, 6, 7, 3, so that the centroids of groups A and B coincide, with
+the m side mirrored about the array's axis. The switching lines run on metal2
+in a band on that axis between vss shields. The gm input pair is one row of
+ten fingers with dummies at its ends, and the boost amplifiers of the two sides
+are mirrored copies. The current sources and cascodes of each side are drawn
+as their own multi-finger devices, and the two bias resistors are mirrored but
+not interleaved.
+
+| check of `make layout` | limit | value |
+|---|---|---|
+| spread of the 16 integrate-line capacitances | 1 fF | 0.49 fF |
+| bank capacitance against the 2 pF device value | 0.5% | +0.41% on all 16 |
+| largest coupling of a switching line to a p net over its m twin | 0.2 fF | 0.021 fF (share_a to outm) |
+| DRC (KLayout deck and Magic), LVS | clean, match | clean, 174 devices and 50 ports match |
+| area | | 81,648 um2 |
+
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. The
-rows' figures are those of `signoff run signoff/aitsinc.toml` in `.ci/run`,
-which gave the same values as single runs of `signoff sim signoff/aitsinc.toml
-BENCH --corner CORNER`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The extracted columns are from `signoff run signoff/aitsinc.toml` in a run of
+`.ci/run` on a clean clone of this tree, in which every row simulates the
+extracted core with the other blocks as schematics. The schematic columns are
+from `signoff sim signoff/aitsinc.toml BENCH --corner tt,ss_cold,ff_hot
+--schematic` on the same tree. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 79.8 dB | 51.6 dB | 73.7 dB | chain |
-| null_depth_tt, null_depth: first null | 56 dB (tt), 50 dB | 74.7 dB | 57.5 dB | 79.7 dB | chain |
-| null_depth_stretch (stretch) | 60 dB | 74.7 dB | 57.5 dB (missed) | 79.7 dB | chain |
-| gain, input to output at 1 MHz (no row) | | 16.6 dB | 17.5 dB | 16.5 dB | chain |
-| interleave spur without mismatch (no row) | | -104 dBc | -64.7 dBc | -104 dBc | chain |
-| interleave_spur, worst of 12 mismatch samples | -50 dBc | -61.2 dBc | | | mismatch |
-| offset, input referred, worst of 12 samples | 5 mV | 1.36 mV | | | mismatch |
-| boost_ncas_p/m: phase margin | 55 deg | 78.2 deg | 79.5 deg | 77.9 deg | boost |
-| boost_pcas_p/m: phase margin | 55 deg | 70.6 deg | 70.8 deg | 70.2 deg | boost |
-| power, sequencer and drivers included | 2 mW | 0.605 mW | | | power |
-| noise at 1 MHz (stretch, an estimate from .noise) | 10 nV/rtHz | 17.2 nV/rtHz | | | noise |
-| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | | | sequencer |
-| cmfb_stability, startup, model_gain | | not built yet | | | |
-| sequencer_setup, sequencer_hold, sequencer_route | | not built yet | | | |
+| row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.9 dB | 66.4 dB | chain |
+| null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB | 69.8 dB | chain |
+| null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 68.3 dB | 56.3 dB | 69.4 dB | chain |
+| null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB (missed) | 69.8 dB | chain |
+| gain, input to output at 1 MHz (no row) | | 16.6 dB | 17.1 dB | 16.5 dB | 16.4 dB | 16.9 dB | 16.3 dB | chain |
+| interleave_spur, worst of 12 mismatch samples | -50 dBc | not run | | | -64.0 dBc | | | mismatch |
+| offset, input referred, worst of 12 samples | 5 mV | not run | | | 1.48 mV | | | mismatch |
+| boost_ncas_p/m: phase margin | 55 deg | 78.5 deg | 79.8 deg | 78.1 deg | 75.5 deg | 77.1 deg | 75.3 deg | boost |
+| boost_pcas_p/m: phase margin | 55 deg | 71.1 deg | 71.3 deg | 70.6 deg | 66.6 deg | 66.8 deg | 66.0 deg | boost |
+| cmfb_stability: overshoot after a common-mode step | 15% | 0% | 0% | 0% | 0% | 0% | 0% | cmfb |
+| startup: supply ramp end to common mode within 20 mV | 3 us | 0.006 us | 0.156 us | 0.531 us | 0.106 us | 0.156 us | 0.556 us | startup |
+| power, sequencer and drivers included | 2 mW | 0.664 mW | | | 0.679 mW | | | power |
+| noise at 1 MHz (stretch, an estimate from .noise) | 10 nV/rtHz | 17.2 nV/rtHz (missed) | | | 17.4 nV/rtHz (missed) | | | noise |
+| sequencer_bench, sequencer_reset | 0 | | | | 0 failures, 0 unknown outputs | | | sequencer |
+| model_gain, sequencer_setup, sequencer_hold, sequencer_route | | not built yet | | | | | | |
+| core_boost_margin (core configuration): worst of the four loops | 55 deg | | | | 66.6 deg | 66.8 deg | 66.0 deg | boost, `signoff/core.toml` |
 
-Both halves of each boost loop give the same margin, because the schematic has
-no mismatch. The null depth passed the numerical-floor check at every corner:
-the worse phase rerun with a tenth of the tolerance and half the time step
-agreed within 1 dB. From the second half of the null records alone it reads
-74.7, 57.4 and 81.0 dB; at ff_hot the 14 uV residue is still settling over the
-record. At ss_cold the null is the shallowest and the nominal interleave spur
-the largest of the three corners. The noise stretch row is missed. Rows that are not built
-yet, and every other open item, are listed in `signoff/pending`.
+The null depth passed the numerical-floor check at every corner: the worse
+phase, rerun with a tenth of the tolerance and half the time step, agreed
+within 1 dB. Margins are quoted on the worst-phase figure, which can read up
+to 3 dB below the locked two-phase one. The extracted core loses 7 to 10 dB of
+null depth against the schematic at tt and ff_hot and 3 dB at ss_cold, where
+the worst phase reads 56.3 dB against the 50 dB limit. The interleave spur
+and offset rows run 12 fixed-seed mismatch samples at tt only.
 
-Block figures that feed no row yet, from `signoff sim` (`signoff run` skips
-the rout and drivers_timing benches because no row uses them):
+Block figures that feed no row, from the same runs:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gm output resistance at 100 kHz, out at 0.8 V | 1330 Mohm | 989 Mohm | 318 Mohm | rout |
-| lowest of it over 0.5 to 1.12 V | 693 Mohm | 483 Mohm | 227 Mohm | rout |
-| largest output conductance at 1 MHz | 5.7 nS | 8.0 nS | 4.1 nS | rout |
-| window overlap, all 8 edges, NMOS and PMOS gates | 199 to 206 ps | 354 to 371 ps | 142 to 162 ps | drivers_timing |
-| CMFB break-before-make gap | 247 ps | 375 ps | 179 ps | drivers_timing |
-| drivers' supply power, switch gates included | 0.023 mW | 0.018 mW | 0.029 mW | drivers_timing |
+| memory of the bank resets (share of the held value left) | 0.0042% | 0.0086% | 0.0040% | chain |
+| memory of the ADC model's clear | 0.00001% | 0.0056% | 0.00014% | chain |
+| interleave spur without mismatch | -86.0 dBc | -115.9 dBc | -83.5 dBc | chain |
+| CMFB decay a window | 0.923 | 0.919 | 0.938 | cmfb |
+| CMFB refresh charge a window, share of a bank's charge | 0.69% | 0.80% | 0.62% | cmfb |
+| gm gate error at the release of reset | -0.03 mV | -0.39 mV | 0.56 mV | startup |
+| supply current after start-up | 0.307 mA | 0.300 mA | 0.313 mA | startup |
 
+The noise table is in `doc/noise.rst`, the crossed corners in
+`doc/crossed.rst`, the known-answer and reset runs in `doc/records.rst`, the
+review cases in `doc/design_review.rst` and the design failures in
+`doc/failures.rst`. Rows and parts that are not met or not built yet are
+listed in `signoff/pending`.
 
 ## Use
 
 The sign-off command `signoff` must be on your PATH; the project judges every
 figure with it, and only a run whose last line is `SIGNOFF PASS` is signed
-off. ngspice 45 with d_cosim (Icarus), Icarus Verilog, Yosys and the sky130A
-PDK under `$PDK_ROOT` are needed too.
+off. ngspice 45 with d_cosim (Icarus), Icarus Verilog, Yosys, Magic, Netgen,
+KLayout and the sky130A PDK under `$PDK_ROOT` are needed too.
 
 Run the main job, the whole chain at the typical corner:
 
@@ -99,36 +134,55 @@ Run the tests of the measurement code and the sequencer:
     make test
 
 `make signoff` runs every check of `signoff/aitsinc.toml`; `.ci/run` does the
-same on a clean clone and prints `signoff/pending`, the list of open items.
+same on a clean clone for both configurations (`signoff/aitsinc.toml` for the
+whole sampler, `signoff/core.toml` for the drawn core alone) and prints
+`signoff/pending`, the list of open items. `make layout` builds and checks the
+core's layout, and `make layout-png` redraws `doc/core_layout.png`. The runs
+that CI does not make are `make known-answer`, `make reset` and `make
+crossed`; their results are recorded in `doc/`.
 
 ## Testbenches
 
 | bench | kind | what it runs | CPU time at tt |
 |---|---|---|---|
-| chain | command, `benches/chain.py` | five transients of the whole sampler, one ngspice run each: tone-free, 40 MHz at two phases a quarter period apart, 1 MHz, and the worse 40 MHz phase again with a tenth of the tolerance and half the time step | 23 min |
-| mismatch | deck, `benches/mismatch.sp` | 1 MHz tone, 20 output samples, once for each mismatch sample | 9.0 min per sample |
+| chain | command, `benches/chain.py` | tone-free, 40 MHz at two phases a quarter period apart and 1 MHz side by side, then the worse 40 MHz phase again with a tenth of the tolerance and half the time step | 16 min |
+| mismatch | deck, `benches/mismatch.sp` | 1 MHz tone, ten output samples, once for each mismatch sample | 3.6 min per sample (schematic core) |
+| cmfb | deck, `benches/cmfb.sp` | 8 uA common-mode step into each gm output with the switched-capacitor loop closed by its real phases | 2.2 min |
+| startup | command, `benches/startup.py` | supply ramp from zero in 200 ns, clocks running, rst_n released 0.4 us after the ramp | 2.8 min |
 | boost | deck, `benches/boost.sp` | loop gain of the four boost loops by Tian's method, each broken at its pin pair above the core | 7 s |
-| power | deck, `benches/power.sp` | two whole frames with the synthesised sequencer at transistor level | 8.5 min |
-| noise | deck, `benches/noise.sp` | .noise with bank 0 integrating and noiseless 1 kohm loads | 3 s |
+| power | deck, `benches/power.sp` | two whole frames with the synthesised sequencer at transistor level | 5.6 min (schematic core) |
+| noise | deck, `benches/noise.sp` | .noise with bank 0 integrating and noiseless 1 kohm loads, and a table of the largest contributions | 3 s |
 | rout | deck, `benches/rout.sp` | gm output resistance with every bank switch open | 4 s |
-| drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | 36 s |
+| drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | 30 s |
+| known_answer | command, `benches/known_answer.py` | the null records with and without a known leak, and again with a coarse step (`make known-answer`) | 22 min (schematic core) |
+| reset | deck, `benches/reset.sp` | tone-free run from the release of reset, for every mismatch sample (`make reset`) | 2 min per sample |
 | sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | 2 s |
 
-The CPU budget is 6 minutes for a chain run and 4 for a mismatch sample, and
-both are over. A chain run takes 23 minutes, almost four times its budget, and
-a mismatch sample 9 minutes. The drivers and the co-simulated sequencer add
-switching events at every clock edge, so the simulator takes many short steps
-across the whole circuit, and the sky130 device models are costly to
-evaluate. A single
-ngspice session cannot rerun a d_cosim transient, so each of the five chain
-runs also loads the netlist again. The CPU times were measured with other
-benches running beside them. A whole `.ci/run` on 8 cores took 41 minutes,
-against an aim of 30; the three chain runs, about 28 minutes each there, are
-its longest.
+The chain's four first transients run side by side, each ngspice process in
+its own folder and on one thread, and the fine rerun follows them, so one chain
+corner took 7 to 9 minutes of wall time here. The
+mismatch record is one coherent period of the 1 MHz tone, ten output samples.
+Two samples simulated with two periods and with one gave spurs of -77.5 and
+-75.5 dBc against -77.4 and -75.0 dBc, and offsets of 0.252 and 0.581 mV
+against 0.254 and 0.584 mV, at a third less CPU time; with the tolerance raised
+to 1e-3 the second sample's spur moved by 5 dB, so the tolerance stays at 1e-4.
+The drawn core's fingers are merged into one device each, which cut a 0.6 us
+chain transient from 51.7 to 34.5 CPU seconds. Raising the step cap to 250 ps
+would save another 40% of a chain transient, and a trtol of 7 another 25%,
+but a 250 ps cap moved the ff_hot null residue by 30%, and a trtol of 7 with
+a 200 ps cap scattered the window edges by up to 90 ps, so both stay as they
+are (see the design failures).
+
+The CPU times above are user times from `/usr/bin/time` on single `signoff sim`
+runs with the drawn core extracted unless the table says otherwise, measured
+while other runs shared the machine, so they read high. The whole `.ci/run` on
+8 cores, with the extracted core, both configurations and their planted faults,
+took 127 CPU minutes and 29 minutes of wall time, with other simulations
+running beside it. That is under the 160 CPU minutes that a machine of 2 cores
+can spend inside CI's 120 minutes.
 
 Every tone starts at its peak at 240 ns and is zero in the operating point.
 Reset is released at 203 ns and the first frame starts on the next rising clock
 edge. Output samples are read 5 ns after each fall of `adc_sample`, and only
 those from 0.54 us on count: ten for the null runs and twenty (two periods) for
-the 1 MHz run.
-
+the chain's 1 MHz run.
