@@ -35,27 +35,28 @@ BOOST = {"pm_ncas_p": 78.2, "ugf_ncas_p_mhz": 30.1, "pm_ncas_m": 78.2, "pm_pcas_
 DRIVERS = {"overlap_min_ps": 199, "overlap_max_ps": 206, "cmfb_gap_ps": 247, "phase_errors": 0, "reset_errors": 0}
 
 
-def write_run(folder, bench, case, figures, rows=(), status=0, seconds=(4.5, 0.25)):
+def write_run(folder, bench, case, figures, rows=(), status=0, seconds=(4.5, 0.25), schematic="bias, core"):
     lines = []
     if figures is not None:
         pairs = ", ".join(f"{name}={value}" for name, value in figures.items())
         lines.append(f"{bench} {CASES[case]}: vsup=1.62, t_on=1.2e-07..5.0e-07, {pairs}")
         lines += [f"row {name}, {verdict} on the schematic: 1 deg (at least 55) at {CASES[case]}"
                   for name, verdict in rows]
-        lines.append("Not a sign-off. Schematic of bias, core; runs in build/signoff/crossed.sim.x/spec")
+        lines.append(f"Not a sign-off. Schematic of {schematic}; runs in build/signoff/crossed.sim.x/spec")
     (folder / f"{bench}.{case}.log").write_text("\n".join(lines) + "\n")
     (folder / f"{bench}.{case}.time").write_text(
         f"user_seconds = {seconds[0]}\nsystem_seconds = {seconds[1]}\nexit_status = {status}\n")
 
 
-def sweep(tmp_path, boost_verdicts=("met", "met"), noise=12.0, overlap=(199, 206), crashed=False):
+def sweep(tmp_path, boost_verdicts=("met", "met"), noise=12.0, overlap=(199, 206), crashed=False,
+          schematic="bias, core"):
     folder = tmp_path / "crossed"
     folder.mkdir()
     tree = f"{COMMIT}\nM spice/bank_array.spice 42a176cc1299\n"
     (folder / "tree_before.txt").write_text(tree)
     (folder / "tree_after.txt").write_text(tree)
     for case, verdict in zip(CASES, boost_verdicts):
-        write_run(folder, "boost", case, BOOST, [("boost_ncas_p", verdict)])
+        write_run(folder, "boost", case, BOOST, [("boost_ncas_p", verdict)], schematic=schematic)
         write_run(folder, "noise", case, {"vn_nv": noise}, [("noise", "missed" if noise > 10 else "met")])
         drivers = dict(DRIVERS, overlap_min_ps=overlap[0], overlap_max_ps=overlap[1]) if case == "ss_hot" else DRIVERS
         write_run(folder, "drivers_timing", case, None if crashed and case == "ss_hot" else drivers,
@@ -80,6 +81,13 @@ def test_every_case_met(tmp_path, helpers):
     assert "920af3cf69f4" in text and "spice/bank_array.spice" in text
     assert "Every case met every row and budget." in text
     assert "4.8" in text
+    assert "Every run simulated the schematic netlists" in text
+
+
+def test_extracted_core_is_named(tmp_path, helpers):
+    report(tmp_path, helpers, sweep(tmp_path, schematic="bias"))
+    text = (tmp_path / "crossed.rst").read_text()
+    assert "The runs simulated these netlists: extracted core, schematic." in text
 
 
 @pytest.mark.parametrize("overlap, figure", [((90, 206), "overlap_min_ps = 90 ps, budget >= 100"),

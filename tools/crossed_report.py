@@ -36,7 +36,7 @@ COMPARE = {
 }
 
 ROW_LINE = re.compile(r"^row (\S+), (\w+) on the (\w+): ")
-NETLIST_LINE = re.compile(r"^Not a sign-off\. (\w+) of ")
+NETLIST_LINE = re.compile(r"^Not a sign-off\. Schematic of ([^;]+);")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
@@ -110,7 +110,9 @@ def read_run(folder, bench, case):
         elif match := ROW_LINE.match(line):
             result["rows"][match.group(1)] = match.group(2)
         elif match := NETLIST_LINE.match(line):
-            result["netlist"] = match.group(1).lower()
+            # signoff lists the cells it simulated as schematics; a drawn core absent from the list was extracted
+            cells = [cell.strip() for cell in match.group(1).split(",")]
+            result["netlist"] = "schematic" if "core" in cells else "extracted core"
 
     # A run that stopped early is a miss of its own, listed with its exit status
     if result["exit_status"] != 0 or result["where"] is None:
@@ -222,6 +224,8 @@ def tree_text(folder):
 def netlist_text(netlists):
     if netlists == ["schematic"]:
         return "Every run simulated the schematic netlists, and no figure here is from an extracted layout."
+    if netlists == ["extracted core"]:
+        return "Every run simulated the core as extracted from its layout, with the other blocks as schematics."
     return f"The runs simulated these netlists: {', '.join(netlists) or 'none'}."
 
 

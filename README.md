@@ -75,7 +75,7 @@ from `signoff sim signoff/aitsinc.toml BENCH --corner tt,ss_cold,ff_hot
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.9 dB | 66.4 dB | chain |
+| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.9 dB | 66.7 dB | chain |
 | null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB | 69.8 dB | chain |
 | null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 68.3 dB | 56.3 dB | 69.4 dB | chain |
 | null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB (missed) | 69.8 dB | chain |
@@ -106,13 +106,14 @@ Block figures that feed no row, from the same runs:
 |---|---|---|---|---|
 | memory of the bank resets (share of the held value left) | 0.0042% | 0.0086% | 0.0040% | chain |
 | memory of the ADC model's clear | 0.00001% | 0.0056% | 0.00014% | chain |
-| interleave spur without mismatch | -86.0 dBc | -115.9 dBc | -83.5 dBc | chain |
+| interleave spur without mismatch | -86.0 dBc | -110.9 dBc | -83.2 dBc | chain |
 | CMFB decay a window | 0.923 | 0.919 | 0.938 | cmfb |
 | CMFB refresh charge a window, share of a bank's charge | 0.69% | 0.80% | 0.62% | cmfb |
 | gm gate error at the release of reset | -0.03 mV | -0.39 mV | 0.56 mV | startup |
 | supply current after start-up | 0.307 mA | 0.300 mA | 0.313 mA | startup |
 
-The noise table is in `doc/noise.rst`, the crossed corners in
+The noise table is in `doc/noise.rst`, the cause of the shallow null at ss_cold
+and three attempts at the stretch row in `doc/null_depth.rst`, the crossed corners in
 `doc/crossed.rst`, the known-answer and reset runs in `doc/records.rst`, the
 review cases in `doc/design_review.rst` and the design failures in
 `doc/failures.rst`. Rows and parts that are not met or not built yet are
@@ -177,8 +178,8 @@ The CPU times above are user times from `/usr/bin/time` on single `signoff sim`
 runs with the drawn core extracted unless the table says otherwise, measured
 while other runs shared the machine, so they read high. The whole `.ci/run` on
 8 cores, with the extracted core, both configurations and their planted faults,
-took 127 CPU minutes and 29 minutes of wall time, with other simulations
-running beside it. That is under the 160 CPU minutes that a machine of 2 cores
+took 116 CPU minutes and 24 minutes of wall time, with a few other
+simulations running beside it. That is under the 160 CPU minutes that a machine of 2 cores
 can spend inside CI's 120 minutes.
 
 Every tone starts at its peak at 240 ns and is zero in the operating point.
