@@ -75,7 +75,7 @@ from `signoff sim signoff/aitsinc.toml BENCH --corner tt,ss_cold,ff_hot
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.9 dB | 66.7 dB | chain |
+| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.5 dB | 66.2 dB | chain |
 | null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB | 69.8 dB | chain |
 | null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 68.3 dB | 56.3 dB | 69.4 dB | chain |
 | null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB (missed) | 69.8 dB | chain |
@@ -98,7 +98,9 @@ within 1 dB. Margins are quoted on the worst-phase figure, which can read up
 to 3 dB below the locked two-phase one. The extracted core loses 7 to 10 dB of
 null depth against the schematic at tt and ff_hot and 3 dB at ss_cold, where
 the worst phase reads 56.3 dB against the 50 dB limit. The interleave spur
-and offset rows run 12 fixed-seed mismatch samples at tt only.
+and offset rows run 12 fixed-seed mismatch samples at tt only. Three CI runs of
+the same circuits gave SINAD from 69.5 to 69.9 dB at ss_cold and from 66.2 to
+66.7 dB at ff_hot; every other row repeated within 0.01 of its unit.
 
 Block figures that feed no row, from the same runs:
 
@@ -178,8 +180,8 @@ The CPU times above are user times from `/usr/bin/time` on single `signoff sim`
 runs with the drawn core extracted unless the table says otherwise, measured
 while other runs shared the machine, so they read high. The whole `.ci/run` on
 8 cores, with the extracted core, both configurations and their planted faults,
-took 116 CPU minutes and 24 minutes of wall time, with a few other
-simulations running beside it. That is under the 160 CPU minutes that a machine of 2 cores
+took 116 to 127 CPU minutes and 23 to 29 minutes of wall time over three runs,
+with other simulations running beside the first two. That is under the 160 CPU minutes that a machine of 2 cores
 can spend inside CI's 120 minutes.
 
 Every tone starts at its peak at 240 ns and is zero in the operating point.
