@@ -100,7 +100,8 @@ null depth against the schematic at tt and ff_hot and 3 dB at ss_cold, where
 the worst phase reads 56.3 dB against the 50 dB limit. The interleave spur
 and offset rows run 12 fixed-seed mismatch samples at tt only. Three CI runs of
 the same circuits gave SINAD from 69.5 to 69.9 dB at ss_cold and from 66.2 to
-66.7 dB at ff_hot; every other row repeated within 0.05 of its unit.
+66.7 dB at ff_hot and an interleave spur from -64.2 to -64.0 dBc; every other
+row repeated within 0.05 of its unit.
 
 Block figures that feed no row, from the same runs:
 
