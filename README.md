@@ -159,7 +159,7 @@ crossed`; their results are recorded in `doc/`.
 | rout | deck, `benches/rout.sp` | gm output resistance with every bank switch open | 4 s |
 | drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | 30 s |
 | known_answer | command, `benches/known_answer.py` | the null records with and without a known leak, and again with a coarse step (`make known-answer`) | 22 min (schematic core) |
-| reset | deck, `benches/reset.sp` | tone-free run from the release of reset, for every mismatch sample (`make reset`) | 2 min per sample |
+| reset | deck, `benches/reset.sp` | tone-free run from the release of reset, for every mismatch sample (`make reset`) | about 2 min per sample, estimated from the chain |
 | sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | 2 s |
 
 The chain's four first transients run side by side, each ngspice process in
@@ -182,8 +182,8 @@ runs with the drawn core extracted unless the table says otherwise, measured
 while other runs shared the machine, so they read high. The whole `.ci/run` on
 8 cores, with the extracted core, both configurations and their planted faults,
 took 116 to 127 CPU minutes and 23 to 29 minutes of wall time over three runs,
-with other simulations running beside the first two. That is under the 160 CPU minutes that a machine of 2 cores
-can spend inside CI's 120 minutes.
+with other simulations running beside the first two. That is under the 160
+CPU minutes that a machine of 2 cores can spend inside CI's 120 minutes.
 
 Every tone starts at its peak at 240 ns and is zero in the operating point.
 Reset is released at 203 ns and the first frame starts on the next rising clock
