@@ -134,7 +134,8 @@ while j le 16
   let j = j + 1
 end
 
-* Check every phase at the switch gates in the middle of each clock of two frames
+* Check every phase at the switch gates in the middle of each clock of two frames; in the first
+* frame after release group B, which has integrated nothing, is neither shared nor sampled
 let phase_errors = 0
 let high = 0.9*vsup
 let low = 0.1*vsup
@@ -152,7 +153,8 @@ while c lt 64
     let phase_errors = phase_errors + want*((vx lt high) + (vb gt low)) + (1 - want)*((vx gt low) + (vb lt high))
   end
   let want_share_a = (cc ge 17)*(cc le 23)
-  let want_share_b = (cc ge 1)*(cc le 7)
+  let first_frame = (c lt 32)
+  let want_share_b = (cc ge 1)*(cc le 7)*(1 - first_frame)
   let want_reset_a = (cc ge 25)*(cc le 29)
   let want_reset_b = (cc ge 9)*(cc le 13)
   let want_cmfb_1 = (w eq 2*floor(w/2))
@@ -165,7 +167,7 @@ while c lt 64
     meas tran vb find v({$name}_b) at=$&ts
     let phase_errors = phase_errors + want*((vx lt high) + (vb gt low)) + (1 - want)*((vx gt low) + (vb lt high))
   end
-  let want_adc_sample = (cc ge 18)*(cc le 22) + (cc ge 2)*(cc le 6)
+  let want_adc_sample = (cc ge 18)*(cc le 22) + (cc ge 2)*(cc le 6)*(1 - first_frame)
   let want_adc_clear = (cc eq 15) + (cc eq 16) + (cc eq 31) + (cc eq 0)
   let want_rst = 0
   foreach name adc_sample adc_clear rst
@@ -179,12 +181,12 @@ end
 
 * Check the reset state while rst_n is low
 let reset_errors = 0
-foreach name int0 reset_a reset_b adc_clear cmfb_1 rst int1_b int2_b int3_b int4_b int5_b int6_b int7_b share_a_b share_b_b cmfb_2_b
+foreach name int0 reset_a reset_b adc_clear cmfb_1 rst int1_b int2_b int3_b int4_b int5_b int6_b int7_b share_a share_b cmfb_2_b
   let vx = -1
   meas tran vx find v($name) at=50n
   let reset_errors = reset_errors + (vx lt high)
 end
-foreach name int0_b reset_a_b reset_b_b cmfb_1_b int1 int2 int3 int4 int5 int6 int7 share_a share_b cmfb_2 adc_sample
+foreach name int0_b reset_a_b reset_b_b cmfb_1_b int1 int2 int3 int4 int5 int6 int7 share_a_b share_b_b cmfb_2 adc_sample
   let vx = 10
   meas tran vx find v($name) at=50n
   let reset_errors = reset_errors + (vx gt low)

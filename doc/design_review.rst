@@ -56,12 +56,16 @@ stands in ``signoff/pending``.
      - With no bank integrating in reset, the gm outputs float and rail.
      - High
      - While ``rst_n`` is low, ``int0`` and ``reset_a`` (and ``reset_b``) are
-       high, so bank 0 holds the outputs at vcm. Reset is released at a frame
-       boundary, and some integrate phase is high in every state.
-     - Sequencer RTL reset state; chain runs start in reset. ``make reset``
-       runs every sample of the 12-sample mismatch draw at ss_cold and
-       ff_hot and checks that the first four samples after release lie within
-       1 mV of the settled output; its result is in ``doc/records.rst``.
+       high, so bank 0 holds the outputs at vcm, and both shares are closed, so
+       the share bus is held at vcm too. Reset is released at a frame
+       boundary, some integrate phase is high in every state, and group B,
+       which integrates nothing in the first frame, is neither shared nor
+       sampled in it.
+     - Sequencer RTL reset state and its testbench; chain runs start in reset.
+       ``make reset`` runs every sample of the 12-sample mismatch draw at
+       ss_cold and ff_hot and checks that the first four samples after release
+       lie within 1 mV of the settled output: all 24 runs meet it, the worst
+       0.54 mV off (``doc/records.rst``).
    * - R5
      - The tone-free run is symmetric, so repeating it with a finer step
        cannot expose a numerical floor.
@@ -171,10 +175,15 @@ stands in ``signoff/pending``.
      - The overshoot is the recovery's excursion past its settled value, read
        just before every integrate edge, as a percentage of the recovery.
      - The cmfb row reads 0% at every corner. The planted fault makes the
-       refresh capacitors 2 pF, where the loop loses its DC gain and the
-       bench finds no recovery. Larger refresh capacitors up to about 1.2 pF
-       only speed the loop in this CMFB, which has no separate sense
-       capacitors, and overshoot stays near 4%.
+       refresh capacitors 2 pF. The set in the loop then couples the gm
+       outputs to pcs_g about as strongly as pcs_g's own gate load, so the
+       loop acts inside each window: after the step the window-end common
+       mode moves once (21 mV at tt) and stays, the bench finds no recovery
+       and gives no figure, and signoff counts the fault as not caught. Larger
+       refresh capacitors up to about 1.2 pF only speed the loop in this
+       CMFB, which has no separate sense capacitors, and overshoot stays near
+       4%. Not built: a fault that makes this loop ring and fail the row with
+       a figure; the fault stays on signoff/pending.
    * - V7
      - Magic may count metal4 over metal3 inside each MIM.
      - Medium

@@ -322,3 +322,18 @@ longer reaches the simulation (the first CI run of the drawn core also found
 its context lines stale). The fault now removes the capacitor from
 ``spice/boost_n.spice`` and from ``layout/core.tcl``, and the NMOS-cascode
 margins fall to 12 degrees at tt (``signoff sim`` boost on a patched copy).
+
+First samples after reset off by the whole offset
+-------------------------------------------------
+
+``make reset`` missed on 19 of 24 runs. The sequencer shared and sampled group
+B in the first frame after release, when group B had integrated nothing, so the
+first sample read vcm and missed by the whole output offset (up to 11.7 mV).
+The share bus also floated during reset, since no share was closed, and reached
+about -1.2 V differential (ff_hot, mismatch sample 4); group B's first share
+pulled it back and kicked the gm outputs through the off integrate switches by
+1.5 mV differential in window 0, which left the first group A sample 1.36 mV
+off. The sequencer now closes both shares in reset, so the bus is held at vcm
+through the banks' reset switches, and leaves group B's share and sample out of
+the first frame. Every run now meets the 1 mV condition, the worst first sample
+0.54 mV off (``make reset``, ``doc/records.rst``).

@@ -51,35 +51,40 @@ ff_hot, and checks that the first four output samples after release lie within
 on). The worst-offset sample of the CI mismatch run is sample 4, and every
 sample is run so that the worst case is covered at both corners.
 
+The sequencer issues no share and no ADC sample for group B in the first frame
+after release, since group B integrates nothing until clock 16 of that frame, so
+the first sample is group A's, of the four windows integrated after release.
 Each cell gives the first four samples' distance from the settled output, in
 mV, then the output offset.
 
 ======  ===================================  ===================================
 sample  ss_cold                              ff_hot
 ======  ===================================  ===================================
-1       0.34, 0.04, -0.01, 0.00 (-0.37)      -0.75, -0.03, -0.01, -0.01 (0.78)
-2       4.41, -0.03, -0.04, -0.04 (-4.45)    5.72, 0.30, 0.00, 0.00 (-5.90)
-3       -3.04, -0.01, 0.00, 0.00 (3.02)      -1.54, -0.03, 0.02, 0.02 (1.55)
-4       10.57, 0.23, 0.03, 0.01 (-10.55)     -11.72, 1.36, 0.05, -0.01 (-9.92)
-5       5.95, 0.11, 0.01, 0.01 (-5.93)       6.03, 0.32, -0.01, -0.01 (-6.16)
-6       7.95, 0.18, 0.09, 0.06 (-7.98)       6.90, 0.31, 0.00, 0.00 (-7.02)
-7       -1.94, 0.00, 0.00, 0.00 (1.96)       -3.02, 0.02, 0.10, 0.07 (3.14)
-8       -0.98, -0.06, 0.00, 0.01 (1.03)      1.64, -0.03, -0.12, -0.08 (-1.54)
-9       -3.21, -0.05, 0.00, 0.00 (3.22)      -3.05, -0.14, 0.05, 0.04 (3.24)
-10      1.82, 0.03, -0.01, 0.00 (-1.78)      2.21, 0.15, 0.02, 0.04 (-2.12)
-11      1.74, 0.09, 0.25, 0.17 (-1.72)       1.88, 0.14, 0.05, 0.04 (-1.79)
-12      0.32, 0.02, 0.01, 0.01 (-0.29)       -0.79, 0.06, 0.06, 0.06 (0.88)
+1       0.04, -0.01, 0.00, -0.00 (-0.37)     -0.01, -0.01, -0.01, -0.01 (0.78)
+2       0.03, -0.04, -0.04, -0.02 (-4.45)    0.31, -0.01, -0.00, -0.00 (-5.90)
+3       -0.07, -0.00, 0.00, -0.00 (3.02)     -0.03, 0.02, 0.02, 0.01 (1.55)
+4       0.32, 0.03, 0.01, 0.02 (-10.55)      0.54, -0.01, -0.01, -0.00 (-9.92)
+5       0.19, 0.00, 0.01, 0.00 (-5.93)       0.35, -0.01, -0.01, -0.01 (-6.16)
+6       0.27, 0.09, 0.06, 0.04 (-7.98)       0.36, 0.00, 0.00, 0.00 (-7.02)
+7       -0.04, -0.00, -0.00, -0.00 (1.96)    -0.00, 0.09, 0.07, 0.05 (3.14)
+8       -0.08, 0.00, 0.01, 0.01 (1.03)       -0.06, -0.12, -0.08, -0.06 (-1.54)
+9       -0.10, -0.00, -0.00, -0.00 (3.22)    -0.15, 0.05, 0.04, 0.02 (3.24)
+10      0.02, -0.01, 0.00, -0.00 (-1.78)     0.16, 0.02, 0.04, 0.01 (-2.12)
+11      0.32, 0.25, 0.17, 0.10 (-1.72)       0.17, 0.05, 0.04, 0.03 (-1.79)
+12      0.02, 0.01, 0.01, 0.00 (-0.29)       0.08, 0.06, 0.06, 0.03 (0.88)
 ======  ===================================  ===================================
 
-The run misses its condition on 19 of the 24 runs. The first sample after
-release is group B's, taken in the first frame at clock 7. Group B was held in
-reset until then and integrated nothing, so that sample reads vcm and misses by
-the whole output offset (up to 10.6 mV at ss_cold and 11.7 mV at ff_hot). The
-first group A sample, which holds the four windows integrated after release,
-lies within 0.25 mV of its settled value at ss_cold and within 0.32 mV at
-ff_hot, except sample 4 at ff_hot, which is 1.36 mV off. The following two
-samples are within 0.25 mV everywhere. The design review's case (a gm output
-left floating in reset) is therefore mended, but the sequencer still issues a
-share and an ADC sample for the empty group in the first frame, and the first
-group A sample at ff_hot is not yet within 1 mV for every mismatch sample. Both
-stay open.
+Every one of the 24 runs meets its condition: the worst first sample is 0.54 mV
+from its settled value (ff_hot, sample 4, the worst-offset sample), and the
+following three samples lie within 0.25 mV everywhere.
+
+The version before missed on 19 of the 24 runs. Its first sample after release
+was group B's, which had integrated nothing, and missed by the whole output
+offset (up to 11.7 mV). A rerun of ff_hot, sample 4, with the gm outputs and the
+share bus probed also showed why its first group A sample was 1.36 mV off: the
+share bus floated during reset, to about -1.2 V differential, and group B's
+share at clock 1 of the first frame pulled it back and kicked the gm outputs
+through the off integrate switches (1.5 mV differential in window 0). Leaving
+that share out alone would have moved the kick to group A's first share, so
+reset now also closes both shares, and the share bus is held at vcm through the
+banks' reset switches (``doc/failures.rst``).

@@ -47,12 +47,24 @@ module sequencer (
     assign next_cmfb_1     = !next_window[0];
     assign next_cmfb_2     = next_window[0];
 
-    // Register the phases; reset holds bank 0 integrating and every bank in reset
+    // Group B integrates nothing in the first frame after release, so its share and
+    // its ADC sample are left out until group B first integrates, at clock 16. The
+    // first sample the ADC is given is then group A's, of the four windows after release.
+    logic primed;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                   primed <= 1'b0;
+        else if (next_count == 5'd16) primed <= 1'b1;
+    end
+
+    // Register the phases. Reset holds bank 0 integrating and every bank in reset, and
+    // both shares closed, so that the share bus is held at vcm through the banks' reset
+    // switches rather than floating to a rail before the first share after release.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrate  <= 8'b0000_0001;
-            share_a    <= 1'b0;
-            share_b    <= 1'b0;
+            share_a    <= 1'b1;
+            share_b    <= 1'b1;
             reset_a    <= 1'b1;
             reset_b    <= 1'b1;
             adc_sample <= 1'b0;
@@ -62,10 +74,10 @@ module sequencer (
         end else begin
             integrate  <= next_int;
             share_a    <= next_share_a;
-            share_b    <= next_share_b;
+            share_b    <= next_share_b && primed;
             reset_a    <= next_reset_a;
             reset_b    <= next_reset_b;
-            adc_sample <= next_adc_sample;
+            adc_sample <= next_adc_sample && primed;
             adc_clear  <= next_adc_clear;
             cmfb_1     <= next_cmfb_1;
             cmfb_2     <= next_cmfb_2;

@@ -139,3 +139,17 @@ def test_tree_changed_during_the_sweep_fails(tmp_path, helpers):
     folder = sweep(tmp_path)
     (folder / "tree_after.txt").write_text(f"{COMMIT}\nM spice/bank_array.spice 0f0f0f0f0f0f\n")
     helpers.fails(report(tmp_path, helpers, folder), "changed during the sweep")
+
+
+def test_refresh_share_budget_reads_its_magnitude(tmp_path, helpers):
+    folder = sweep(tmp_path)
+    cmfb = {"overshoot_pct": 0, "decay_ratio": 0.9, "pcs_g_overshoot_pct": 0}
+    write_run(folder, "cmfb", "tt", dict(cmfb, refresh_charge_pct=0.7))
+    write_run(folder, "cmfb", "ss_hot", dict(cmfb, refresh_charge_pct=-1.4))
+    result = helpers.run("crossed_report.py", "--config", tmp_path / "crossed.toml", "--folder", folder,
+                         "--benches", "cmfb", "--cases", *CASES, "--out", tmp_path / "crossed.rst")
+    assert result.returncode == 1
+    assert "misses = 1" in result.stdout
+    text = (tmp_path / "crossed.rst").read_text()
+    assert "cmfb at ss_hot: refresh_charge_pct = -1.4 %, budget magnitude < 1" in text
+    assert "cmfb at tt" not in text

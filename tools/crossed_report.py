@@ -14,9 +14,11 @@ FIGURES = {
     "noise": [("vn_nv", "nV/rtHz")],
     "drivers_timing": [("overlap_min_ps", "ps"), ("overlap_max_ps", "ps"), ("cmfb_gap_ps", "ps"),
                        ("phase_errors", ""), ("reset_errors", "")],
+    "cmfb": [("overshoot_pct", "%"), ("decay_ratio", ""), ("pcs_g_overshoot_pct", "%"), ("refresh_charge_pct", "%")],
+    "startup": [("settle_us", "us"), ("gate_error_mv", "mV"), ("idle_ma", "mA")],
 }
 
-# Budgets of the benches that feed no row (250 nS at 1 MHz is 4 Mohm)
+# Budgets of the architecture that feed no row (250 nS at 1 MHz is 4 Mohm; the CMFB refresh share is below 1%)
 BUDGETS = {
     "rout_100k_min_mohm": (">", 4),
     "gout_1m_max_ns": ("<", 250),
@@ -25,6 +27,7 @@ BUDGETS = {
     "cmfb_gap_ps": (">", 0),
     "phase_errors": ("==", 0),
     "reset_errors": ("==", 0),
+    "refresh_charge_pct": ("magnitude <", 1),
 }
 
 COMPARE = {
@@ -33,6 +36,7 @@ COMPARE = {
     "<": lambda value, bar: value < bar,
     "<=": lambda value, bar: value <= bar,
     "==": lambda value, bar: value == bar,
+    "magnitude <": lambda value, bar: abs(value) < bar,
 }
 
 ROW_LINE = re.compile(r"^row (\S+), (\w+) on the (\w+): ")

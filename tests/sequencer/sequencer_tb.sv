@@ -38,24 +38,25 @@ module sequencer_tb;
                 share_b, share_a, integrate};
     endfunction
 
-    // Expected outputs during clock c of a frame
-    function automatic logic [15:0] expected(int c);
+    // Expected outputs during clock c of a frame; in the first frame after release group B,
+    // which has integrated nothing, is neither shared nor sampled
+    function automatic logic [15:0] expected(int c, bit first_frame);
         logic [7:0] want_int;
         logic want_share_a, want_share_b, want_reset_a, want_reset_b;
         logic want_sample, want_clear, want_cmfb_1;
         want_int = 8'b1 << (c / 4);
         want_share_a = c >= 17 && c <= 23;
-        want_share_b = c >= 1 && c <= 7;
+        want_share_b = c >= 1 && c <= 7 && !first_frame;
         want_reset_a = c >= 25 && c <= 29;
         want_reset_b = c >= 9 && c <= 13;
-        want_sample = (c >= 18 && c <= 22) || (c >= 2 && c <= 6);
+        want_sample = (c >= 18 && c <= 22) || (c >= 2 && c <= 6 && !first_frame);
         want_clear = c == 15 || c == 16 || c == 31 || c == 0;
         want_cmfb_1 = (c / 4) % 2 == 0;
         return {!want_cmfb_1, want_cmfb_1, want_clear, want_sample, want_reset_b,
                 want_reset_a, want_share_b, want_share_a, want_int};
     endfunction
 
-    localparam logic [15:0] RESET_STATE = 16'b0110_1100_0000_0001;
+    localparam logic [15:0] RESET_STATE = 16'b0110_1111_0000_0001;
 
     task automatic check(string what, logic [15:0] want);
         logic [15:0] got = outputs();
@@ -93,7 +94,7 @@ module sequencer_tb;
             for (int c = 0; c < 32; c++) begin
                 @(posedge clk);
                 #(CLOCK_PS / 4);
-                check($sformatf("frame %0d clock %0d", frame, c), expected(c));
+                check($sformatf("frame %0d clock %0d", frame, c), expected(c, frame == 0));
                 if (integrate == 8'b0) begin
                     failures++;
                     $display("frame %0d clock %0d: no integrate phase", frame, c);
@@ -122,7 +123,10 @@ module sequencer_tb;
         rst_n = 1'b1;
         @(posedge clk);
         #(CLOCK_PS / 4);
-        check("first clock after second release", expected(0));
+        check("first clock after second release", expected(0, 1'b1));
+        repeat (5) @(posedge clk);
+        #(CLOCK_PS / 4);
+        check("clock 5 after second release", expected(5, 1'b1));
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

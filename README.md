@@ -33,7 +33,7 @@ deep.
 | cmfb | `spice/cmfb.spice` | two ping-pong sets of 10 fF refresh capacitors, one of which always senses the gm outputs |
 | bias | `spice/bias.spice` | iref mirrors, gm and current-source replicas, boost references |
 | drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: window overlap with inv_4 line drivers, CMFB break-before-make, clock input buffer |
-| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim |
+| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
 | aitsinc | `spice/aitsinc.spice` | the top, included by the testbenches |
 
 ## Layout
