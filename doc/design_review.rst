@@ -75,7 +75,10 @@ stands in ``signoff/pending``.
        within 1 dB.
      - Chain bench post script (``tools/chain_post.py``). ``make
        known-answer`` puts a 1 Mohm res_high_po from each gm output to vcm
-       and reads the predicted depth within 0.04 dB (``doc/records.rst``).
+       and reads the predicted depth within 0.04 dB. Its coarse step moves
+       the design's own null depth by 6.3 dB but the known leak's figure by
+       only 0.03 dB, so the coarse-step condition on that figure is missed and
+       listed in signoff/pending (``doc/records.rst``).
    * - R6
      - The leak budget was set at 40 MHz, where the real part of the output
        admittance can be negative.

@@ -18,7 +18,10 @@ alone causes. It must read 20 log10(2 pi 40 MHz R C) within 1 dB, where R is
 the resistor at that corner and C the whole capacitance of a gm output with
 bank 0 switched on. A separate deck in the same run measures both
 (``benches/known_answer_parts.sp``). The run then repeats both record sets
-with a deliberately coarse step, which must move the figure by 1 dB or more.
+with a deliberately coarse step (reltol 1e-3, a 100 ps first step and a
+12.5 ns cap, against 25 ps and 125 ps in the chain), which must move the
+figure by 1 dB or more. The same records without the resistor give the
+design's own null depth, and the coarse step must move that too.
 
 =====================================  ===========
 figure                                 value
@@ -30,16 +33,25 @@ measured depth, worst phase            54.96 dB
 error                                  -0.03 dB
 depth with the coarse step             54.99 dB
 shift from the coarse step             +0.03 dB
+design's own depth, worst phase        68.28 dB
+own depth with the coarse step         74.56 dB
+shift of the own depth                 +6.28 dB
 =====================================  ===========
 
-The known answer is met. The coarse-step condition is missed, and the target
-fails on it: with a 12.5 ns step cap (two clocks) the figure moved by 0.03 dB.
-Scratch runs of the same records with the schematic core, outside the tree,
-moved it by 0.01 dB or less with a reltol of 1e-2 and a 3 ns cap and with a
-1 ns cap, and a first-order Gear run stopped with an ngspice error. The clock edges force breakpoints every 3.125 ns, so the step never
-grows past a few nanoseconds, and a 240 uV residue difference is far above the
-numerical floor at those steps. The floor of the design's own residue, which is
-ten times smaller, is checked by the chain bench's fine rerun instead.
+The known answer is met, and the coarse step moves the design's own null depth
+by 6.3 dB (its 90-degree residue falls from 48.0 to 17.0 uV), which the chain
+bench's fine rerun, required to agree within 1 dB, would refuse. The condition
+on the known leak's figure is missed, and the target fails on it: the coarse
+step moved it by 0.03 dB. Its residue difference (201 and -124 uV at the two
+phases) is ten times the design's own residue, and a numerical error that the
+two runs share drops out of the difference. Scratch runs of the coarse records,
+outside the tree, with a reltol of 1e-2 together with a vntol of 1 mV and an
+abstol of 1 nA, or together with a trtol of 50, moved it by 0.03 and 0.01 dB
+against the normal records of the run before. Earlier scratch runs on the
+schematic core moved it by 0.01 dB or less with a reltol of 1e-2 and a 3 ns or
+1 ns cap, and a first-order Gear run stopped with an ngspice error. The clock
+edges force breakpoints every 3.125 ns, so the step never grows past a few
+nanoseconds. This miss stays listed in signoff/pending.
 
 Output after the release of reset
 ---------------------------------

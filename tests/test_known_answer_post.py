@@ -21,15 +21,18 @@ def level(value):
     return lambda times, groups: np.full(times.shape, value)
 
 
-def write_runs(folder, helpers, own, leak, coarse_leak):
+def write_runs(folder, helpers, own, leak, coarse_leak, coarse_own=None):
     """Null records whose residues are `own` without the leak and own + leak with it, per phase."""
     helpers.record(lambda times, groups: TONE * np.cos(2 * np.pi * 1e6 * times)).write(folder / "tone_1m.dat")
-    for prefix, added in (("", leak), ("coarse_", coarse_leak)):
+    for prefix, added, own in (("", leak, own), ("coarse_", coarse_leak, coarse_own or own)):
         helpers.record(level(1e-3)).write(folder / f"{prefix}quiet.dat")
         helpers.record(level(1.2e-3)).write(folder / f"{prefix}leak_quiet.dat")
         for phase in ("0", "90"):
             helpers.record(level(1e-3 + own[phase])).write(folder / f"{prefix}null_{phase}.dat")
             helpers.record(level(1.2e-3 + own[phase] + added[phase])).write(folder / f"{prefix}leak_null_{phase}.dat")
+
+
+OWN = {"0": 30e-6, "90": -40e-6}
 
 
 def expected():
@@ -56,7 +59,7 @@ def test_known_leak_reads_its_depth(tmp_path, helpers, angle):
 def test_doubled_capacitance_moves_the_expected_depth(tmp_path, helpers):
     size = residue_for(expected())
     leak = {"0": size, "90": 0.0}
-    write_runs(tmp_path, helpers, {"0": 0.0, "90": 0.0}, leak, leak)
+    write_runs(tmp_path, helpers, OWN, leak, leak)
     found = helpers.figures(helpers.run("known_answer_post.py", *arguments(node_cap=2 * NODE_CAP), folder=tmp_path))
     assert found["known_error_db"] == pytest.approx(-20 * math.log10(2), abs=1e-3)
 
@@ -71,19 +74,30 @@ def test_own_residue_is_subtracted(tmp_path, helpers):
 
 def test_missing_leak_record_fails(tmp_path, helpers):
     leak = {"0": 1e-4, "90": 1e-4}
-    write_runs(tmp_path, helpers, {"0": 0.0, "90": 0.0}, leak, leak)
+    write_runs(tmp_path, helpers, OWN, leak, leak)
     (tmp_path / "leak_null_90.dat").unlink()
     helpers.fails(helpers.run("known_answer_post.py", *arguments(), folder=tmp_path), "leak_null_90.dat")
 
 
 def test_garbled_record_fails(tmp_path, helpers):
     leak = {"0": 1e-4, "90": 1e-4}
-    write_runs(tmp_path, helpers, {"0": 0.0, "90": 0.0}, leak, leak)
+    write_runs(tmp_path, helpers, OWN, leak, leak)
     helpers.garble(tmp_path / "coarse_leak_quiet.dat")
     helpers.fails(helpers.run("known_answer_post.py", *arguments(), folder=tmp_path), "line 41")
 
 
 def test_zero_capacitance_fails(tmp_path, helpers):
     leak = {"0": 1e-4, "90": 1e-4}
-    write_runs(tmp_path, helpers, {"0": 0.0, "90": 0.0}, leak, leak)
+    write_runs(tmp_path, helpers, OWN, leak, leak)
     helpers.fails(helpers.run("known_answer_post.py", *arguments(node_cap=0), folder=tmp_path), "must be positive")
+
+
+def test_coarse_step_moves_the_own_depth(tmp_path, helpers):
+    size = residue_for(expected())
+    leak = {"0": size, "90": 0.0}
+    own = {"0": 3e-6, "90": -4e-6}
+    write_runs(tmp_path, helpers, own, leak, leak, coarse_own={"0": 6e-6, "90": -8e-6})
+    found = helpers.figures(helpers.run("known_answer_post.py", *arguments(), folder=tmp_path))
+    assert found["own_depth_db"] == pytest.approx(20 * math.log10(TONE / 5e-6), abs=1e-3)
+    assert found["coarse_own_shift_db"] == pytest.approx(-20 * math.log10(2), abs=1e-3)
+    assert found["coarse_shift_db"] == pytest.approx(0, abs=1e-3)

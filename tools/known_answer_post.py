@@ -19,8 +19,9 @@ def expected_depth(leak_ohm, node_cap):
     return 20 * math.log10(2 * math.pi * NULL_FREQUENCY * leak_ohm * node_cap)
 
 
-def leak_depth(folder, amplitude, arguments, prefix):
-    """Worst-phase depth of the leak alone: residues with it less those without it, phase by phase."""
+def depths(folder, amplitude, arguments, prefix):
+    """Worst-phase depths of one step: the leak alone (residues with it less those without it, phase
+    by phase) and the design's own (the residues without it)."""
     def samples(name):
         return read_samples(folder / f"{name}.dat", arguments.start, arguments.delay)
 
@@ -33,9 +34,13 @@ def leak_depth(folder, amplitude, arguments, prefix):
             check_same_times(f"{prefix}{label}quiet.dat", times, f"{prefix}{label}null_{phase}.dat", null_times)
         sets[label] = residues(quiet, nulls)
     difference = {phase: sets["leak_"][phase] - sets[""][phase] for phase in PHASES}
-    progress(f"{prefix or 'normal '}step: leak residue " + ", ".join(
+    step = prefix.rstrip("_") or "normal"
+    progress(f"{step} step: leak residue " + ", ".join(
         f"{value * 1e6:.3f} uV at {phase} degrees" for phase, value in difference.items()))
-    return any_phase_depth(amplitude, difference["0"], difference["90"])
+    progress(f"{step} step: own residue " + ", ".join(
+        f"{value * 1e6:.3f} uV at {phase} degrees" for phase, value in sets[""].items()))
+    return (any_phase_depth(amplitude, difference["0"], difference["90"]),
+            any_phase_depth(amplitude, sets[""]["0"], sets[""]["90"]))
 
 
 def main():
@@ -50,15 +55,19 @@ def main():
     times, tone = read_samples(folder / "tone_1m.dat", arguments.start, arguments.delay)
     amplitude = fit_sine(times, tone, arguments.freq).amplitude
     expected = expected_depth(arguments.leak_ohm, arguments.node_cap)
-    measured = leak_depth(folder, amplitude, arguments, "")
-    coarse = leak_depth(folder, amplitude, arguments, "coarse_")
+    measured, own = depths(folder, amplitude, arguments, "")
+    coarse, coarse_own = depths(folder, amplitude, arguments, "coarse_")
     progress(f"expected {expected:.2f} dB, measured {measured:.2f} dB, {coarse:.2f} dB with the coarse step")
+    progress(f"the design's own depth {own:.2f} dB, {coarse_own:.2f} dB with the coarse step")
 
     emit("expected_depth_db", expected)
     emit("known_depth_db", measured)
     emit("known_error_db", measured - expected)
     emit("coarse_depth_db", coarse)
     emit("coarse_shift_db", coarse - measured)
+    emit("own_depth_db", own)
+    emit("coarse_own_depth_db", coarse_own)
+    emit("coarse_own_shift_db", coarse_own - own)
 
 
 if __name__ == "__main__":

@@ -143,7 +143,10 @@ whole sampler, `signoff/core.toml` for the drawn core alone) and prints
 `signoff/pending`, the list of open items. `make layout` builds and checks the
 core's layout, and `make layout-png` redraws `doc/core_layout.png`. The runs
 that CI does not make are `make known-answer`, `make reset` and `make
-crossed`; their results are recorded in `doc/`.
+crossed`; their results are recorded in `doc/`. `make crossed -j 7` runs its
+48 single-bench runs side by side, one `signoff sim` a worker; the last sweep
+(commit 4062328, extracted core) met every row and budget at all eight cases,
+the cmfb and startup benches included (`doc/crossed.rst`).
 
 ## Testbenches
 
