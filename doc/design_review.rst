@@ -144,8 +144,9 @@ stands in ``signoff/pending``.
        8/0.15, PMOS 16/0.35) with stronger reset drivers.
      - The chain prints ``reset_residue_pct`` and ``clear_residue_pct``, the
        share of the held value left after each phase: under 0.01% at every
-       corner. SINAD on the extracted core is 71.0, 69.5 and 66.2 dB at tt,
-       ss_cold and ff_hot (CI sign-off run), within 6 dB of tt everywhere.
+       corner. SINAD on the extracted core is 71.0, 69.8 and 66.5 dB at tt,
+       ss_cold and ff_hot (CI sign-off run on commit e39e16c), within 6 dB of
+       tt everywhere.
    * - V3
      - The first cut took 179 CPU minutes, with one 23-minute chain corner as
        the critical path.

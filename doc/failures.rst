@@ -303,7 +303,8 @@ The startup bench failed at ss_cold on the extracted core: the gm gates sat
 because the bypass switch across each bias resistor was a minimum standard-Vt
 NMOS, nearly off at the gate's 0.6 V at -40 C. The switch is now a 2/0.15
 low-Vt device, drawn in the layout too, and the gate error at release is
--0.39 mV at ss_cold (CI sign-off run, startup).
+-0.39 mV at ss_cold (CI sign-off run on commit d153a52, startup; 0.13 mV on
+e39e16c, after the sequencer's reset change).
 
 Startup record too short at ff_hot
 ----------------------------------

@@ -2,8 +2,9 @@ Null depth at ss_cold
 =====================
 
 The first null is deepest at ff_hot and shallowest at ss_cold. On the extracted
-core the CI sign-off run reads 68.8, 58.5 and 69.8 dB (two phases) at tt,
-ss_cold and ff_hot, and 68.3, 56.3 and 69.4 dB at the worst phase. The 50 dB
+core the CI sign-off run on commit e39e16c reads 68.8, 58.6 and 69.7 dB (two
+phases) at tt, ss_cold and ff_hot, and 68.3, 56.3 and 69.3 dB at the worst
+phase (the run before the sequencer's reset change read 58.5 and 69.8 dB). The 50 dB
 row is met everywhere, and the 60 dB stretch row is missed at ss_cold.
 
 Cause

@@ -67,26 +67,28 @@ not interleaved.
 ## Results
 
 The extracted columns are from `signoff run signoff/aitsinc.toml` in a run of
-`.ci/run` on a clean clone of this tree, in which every row simulates the
+`.ci/run` on a clean clone of commit e39e16c, in which every row simulates the
 extracted core with the other blocks as schematics. The schematic columns are
 from `signoff sim signoff/aitsinc.toml BENCH --corner tt,ss_cold,ff_hot
---schematic` on the same tree. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+--schematic` on the tree before the sequencer's reset change (commit d153a52),
+which alters only the first frame after release, before any sample that
+counts. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.5 dB | 66.2 dB | chain |
-| null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB | 69.8 dB | chain |
-| null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 68.3 dB | 56.3 dB | 69.4 dB | chain |
-| null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.5 dB (missed) | 69.8 dB | chain |
+| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.8 dB | 66.5 dB | chain |
+| null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.6 dB | 69.7 dB | chain |
+| null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 68.3 dB | 56.3 dB | 69.3 dB | chain |
+| null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.6 dB (missed) | 69.7 dB | chain |
 | gain, input to output at 1 MHz (no row) | | 16.6 dB | 17.1 dB | 16.5 dB | 16.4 dB | 16.9 dB | 16.3 dB | chain |
-| interleave_spur, worst of 12 mismatch samples | -50 dBc | not run | | | -64.0 dBc | | | mismatch |
+| interleave_spur, worst of 12 mismatch samples | -50 dBc | not run | | | -64.2 dBc | | | mismatch |
 | offset, input referred, worst of 12 samples | 5 mV | not run | | | 1.48 mV | | | mismatch |
 | boost_ncas_p/m: phase margin | 55 deg | 78.5 deg | 79.8 deg | 78.1 deg | 75.5 deg | 77.1 deg | 75.3 deg | boost |
 | boost_pcas_p/m: phase margin | 55 deg | 71.1 deg | 71.3 deg | 70.6 deg | 66.6 deg | 66.8 deg | 66.0 deg | boost |
 | cmfb_stability: overshoot after a common-mode step | 15% | 0% | 0% | 0% | 0% | 0% | 0% | cmfb |
-| startup: supply ramp end to common mode within 20 mV | 3 us | 0.006 us | 0.156 us | 0.531 us | 0.106 us | 0.156 us | 0.556 us | startup |
-| power, sequencer and drivers included | 2 mW | 0.664 mW | | | 0.679 mW | | | power |
+| startup: supply ramp end to common mode within 20 mV | 3 us | 0.006 us | 0.156 us | 0.531 us | 0.106 us | 0.156 us | 0.531 us | startup |
+| power, sequencer and drivers included | 2 mW | 0.664 mW | | | 0.681 mW | | | power |
 | noise at 1 MHz (stretch, an estimate from .noise) | 10 nV/rtHz | 17.2 nV/rtHz (missed) | | | 17.4 nV/rtHz (missed) | | | noise |
 | sequencer_bench, sequencer_reset | 0 | | | | 0 failures, 0 unknown outputs | | | sequencer |
 | model_gain, sequencer_setup, sequencer_hold, sequencer_route | | not built yet | | | | | | |
@@ -99,9 +101,10 @@ to 3 dB below the locked two-phase one. The extracted core loses 7 to 10 dB of
 null depth against the schematic at tt and ff_hot and 3 dB at ss_cold, where
 the worst phase reads 56.3 dB against the 50 dB limit. The interleave spur
 and offset rows run 12 fixed-seed mismatch samples at tt only. Three CI runs of
-the same circuits gave SINAD from 69.5 to 69.9 dB at ss_cold and from 66.2 to
-66.7 dB at ff_hot and an interleave spur from -64.2 to -64.0 dBc; every other
-row repeated within 0.05 of its unit.
+the circuits before the sequencer's reset change gave SINAD from 69.5 to
+69.9 dB at ss_cold and from 66.2 to 66.7 dB at ff_hot and an interleave spur
+from -64.2 to -64.0 dBc, and every other row repeated within 0.05 of its unit;
+every row of the run on e39e16c lies inside those spreads.
 
 Block figures that feed no row, from the same runs:
 
@@ -109,10 +112,10 @@ Block figures that feed no row, from the same runs:
 |---|---|---|---|---|
 | memory of the bank resets (share of the held value left) | 0.0042% | 0.0086% | 0.0040% | chain |
 | memory of the ADC model's clear | 0.00001% | 0.0056% | 0.00014% | chain |
-| interleave spur without mismatch | -86.0 dBc | -110.9 dBc | -83.2 dBc | chain |
+| interleave spur without mismatch | -86.0 dBc | -107.9 dBc | -82.4 dBc | chain |
 | CMFB decay a window | 0.923 | 0.919 | 0.938 | cmfb |
 | CMFB refresh charge a window, share of a bank's charge | 0.69% | 0.80% | 0.62% | cmfb |
-| gm gate error at the release of reset | -0.03 mV | -0.39 mV | 0.56 mV | startup |
+| gm gate error at the release of reset | -0.03 mV | 0.13 mV | 0.58 mV | startup |
 | supply current after start-up | 0.307 mA | 0.300 mA | 0.313 mA | startup |
 
 The noise table is in `doc/noise.rst`, the cause of the shallow null at ss_cold
@@ -185,8 +188,10 @@ runs with the drawn core extracted unless the table says otherwise, measured
 while other runs shared the machine, so they read high. The whole `.ci/run` on
 8 cores, with the extracted core, both configurations and their planted faults,
 took 116 to 127 CPU minutes and 23 to 29 minutes of wall time over three runs,
-with other simulations running beside the first two. That is under the 160
-CPU minutes that a machine of 2 cores can spend inside CI's 120 minutes.
+with other simulations running beside the first two, and 120 CPU minutes (user
+and system) and 23 minutes on commit e39e16c with nothing beside it. That is
+under the 160 CPU minutes that a machine of 2 cores can spend inside CI's 120
+minutes.
 
 Every tone starts at its peak at 240 ns and is zero in the operating point.
 Reset is released at 203 ns and the first frame starts on the next rising clock
