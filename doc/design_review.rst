@@ -134,8 +134,9 @@ stands in ``signoff/pending``.
      - Unit test with a residue at 30 degrees in ``tests/test_chain_post.py``;
        ``make known-answer`` subtracts the design's own residues phase by
        phase and reads 1/(2 pi 40 MHz R C) within 0.04 dB. A deliberately
-       coarse step did not move the known answer by more than 0.05 dB, so
-       that part of the run is recorded as a miss (``doc/records.rst``).
+       coarse step moved the design's own null depth by 6.3 dB but the known
+       answer by only 0.03 dB, so that part of the run is recorded as a miss
+       (``doc/records.rst``).
    * - V2
      - At ss_cold the bank reset and the ADC model's clear left part of the
        previous sample, and SINAD was 51.6 dB against 79.8 dB at tt.
@@ -162,8 +163,9 @@ stands in ``signoff/pending``.
      - The noise bench prints a table of the largest contributions at 1 MHz;
        three design attempts are recorded.
      - ``doc/noise.rst``. The input devices give 70% of the noise power; no
-       attempt met the 10 nV/rtHz stretch row without a cost elsewhere, and
-       the row stays in ``signoff/pending``.
+       attempt met the 10 nV/rtHz stretch row without a cost elsewhere. The
+       row gates nothing, so signoff takes no pending row for it; it stays
+       listed as a comment in ``signoff/pending``.
    * - V5
      - Unequal integrate lines unbalance the two group boundaries.
      - High

@@ -17,7 +17,8 @@ drops out, and the worst-phase formula gives the depth that the resistor
 alone causes. It must read 20 log10(2 pi 40 MHz R C) within 1 dB, where R is
 the resistor at that corner and C the whole capacitance of a gm output with
 bank 0 switched on. A separate deck in the same run measures both
-(``benches/known_answer_parts.sp``). The run then repeats both record sets
+(``benches/known_answer_parts.sp``). The figures below are from ``make
+known-answer`` on the circuits and benches of commit e39e16c. The run then repeats both record sets
 with a deliberately coarse step (reltol 1e-3, a 100 ps first step and a
 12.5 ns cap, against 25 ps and 125 ps in the chain), which must move the
 figure by 1 dB or more. The same records without the resistor give the
@@ -61,7 +62,9 @@ of rst_n, for each of the 12 fixed-seed mismatch samples at ss_cold and
 ff_hot, and checks that the first four output samples after release lie within
 1 mV of their own group's settled output (the mean of its samples from 1 us
 on). The worst-offset sample of the CI mismatch run is sample 4, and every
-sample is run so that the worst case is covered at both corners.
+sample is run so that the worst case is covered at both corners. The figures
+below are from ``make reset`` on the circuits, sequencer and benches of commit
+4062328.
 
 The sequencer issues no share and no ADC sample for group B in the first frame
 after release, since group B integrates nothing until clock 16 of that frame, so
@@ -97,6 +100,6 @@ share bus probed also showed why its first group A sample was 1.36 mV off: the
 share bus floated during reset, to about -1.2 V differential, and group B's
 share at clock 1 of the first frame pulled it back and kicked the gm outputs
 through the off integrate switches (1.5 mV differential in window 0). Leaving
-that share out alone would have moved the kick to group A's first share, so
-reset now also closes both shares, and the share bus is held at vcm through the
+that share out alone would have left the bus floating until group A's first
+share, so reset now also closes both shares, and the share bus is held at vcm through the
 banks' reset switches (``doc/failures.rst``).

@@ -29,7 +29,7 @@ CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach case,$(CROSSED_CASE
 
 $(CROSSED_DIR)/%.time:
 	@echo "crossed: $*"
-	@bench=$(word 1,$(subst ., ,$*)); case=$(word 2,$(subst ., ,$*)); \
+	@bench=$(word 1,$(subst ., ,$*)); \
 	/usr/bin/time -q -o $@.part -f "user_seconds = %U\nsystem_seconds = %S" \
 		signoff sim $(CROSSED_CONFIG) $$bench $(crossed_$(word 2,$(subst ., ,$*))) -j 1 --out $(CROSSED_DIR)/$* \
 		> $(CROSSED_DIR)/$*.log 2>&1; \

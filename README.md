@@ -70,9 +70,11 @@ The extracted columns are from `signoff run signoff/aitsinc.toml` in a run of
 `.ci/run` on a clean clone of commit e39e16c, in which every row simulates the
 extracted core with the other blocks as schematics. The schematic columns are
 from `signoff sim signoff/aitsinc.toml BENCH --corner tt,ss_cold,ff_hot
---schematic` on the tree before the sequencer's reset change (commit d153a52),
-which alters only the first frame after release, before any sample that
-counts. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+--schematic` runs made before the sequencer's reset change, which alters only
+the first frame after release, before any sample that counts; their netlists
+hold the circuits of commit d153a52. The schematic startup figures at tt and
+ss_cold come from the 1.15 us record of that time, and the one at ff_hot from
+the 1.65 us record now in `benches/startup.sp`. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
