@@ -201,7 +201,8 @@ meas tran i_drivers avg i(vdrivers) from=$&from to=$&to
 meas tran i_sequencer avg i(vsequencer) from=$&from to=$&to
 let failed = failed + (i_drivers gt 0) + (i_sequencer gt 0)
 
-* Report
+* Report; the model takes the overlap at each group boundary and inside the groups, as the
+* mean of the NMOS and PMOS gates over both frames
 if failed gt 0
   echo "error: $&failed measurements failed, no timing figures printed"
 else
@@ -217,12 +218,19 @@ else
   let cmfb_gap_ps = vecmin(gap)*1e12
   let drivers_mw = -i_drivers*vsup*1e3
   let sequencer_mw = -i_sequencer*vsup*1e3
+  let overlap_mid = (overlap_n + overlap_p)/2
+  let overlap_ab_ps = 1e12*(overlap_mid[3] + overlap_mid[11])/2
+  let overlap_ba_ps = 1e12*(overlap_mid[7] + overlap_mid[15])/2
+  let overlap_inner_ps = (1e12*16*mean(overlap_mid) - 2*overlap_ab_ps - 2*overlap_ba_ps)/12
   echo "overlap_min_ps = $&overlap_min_ps"
   echo "overlap_max_ps = $&overlap_max_ps"
   echo "overlap_nmos_min_ps = $&overlap_nmos_min_ps"
   echo "overlap_nmos_max_ps = $&overlap_nmos_max_ps"
   echo "overlap_pmos_min_ps = $&overlap_pmos_min_ps"
   echo "overlap_pmos_max_ps = $&overlap_pmos_max_ps"
+  echo "overlap_ab_ps = $&overlap_ab_ps"
+  echo "overlap_ba_ps = $&overlap_ba_ps"
+  echo "overlap_inner_ps = $&overlap_inner_ps"
   echo "window_spread_ps = $&window_spread_ps"
   echo "cmfb_gap_ps = $&cmfb_gap_ps"
   echo "phase_errors = $&phase_errors"

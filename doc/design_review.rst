@@ -86,16 +86,18 @@ stands in ``signoff/pending``.
      - The budget is an output resistance above 4 Mohm at 1 MHz and below,
        over the swing.
      - ``benches/rout.sp`` prints the 100 kHz output resistance and the
-       largest conductance at 1 MHz. The model bench that uses it is not
-       built yet.
+       largest conductance at 1 MHz. The model bench runs it at each corner
+       and takes the resistance as the model's leak; ``make model-records``
+       compares the model's null depth with the chain's (``doc/model.rst``).
    * - R7
      - The gain formula was 0.5 dB off (8C where four banks share, no sinc
        term, no input divider).
      - Medium
      - gain(f) = (gm T/C) x 4C/(4C + Cadc) x sinc(4fT) x Cac/(Cac + Cin),
        less the CMFB refresh share.
-     - The chain bench measures ``gain_db``. The model unit test (17.82 dB at
-       DC) and ``model_gain`` are not built yet.
+     - The chain bench measures ``gain_db``. ``tests/test_model.py`` checks
+       the model at 17.82 dB at DC and the four-window sinc at 2.5 MHz, and
+       ``model_gain`` compares the model with the transistors at every corner.
    * - R8
      - ``adc_clear`` wiped each sample 19 ns after it was taken.
      - Medium
@@ -109,13 +111,19 @@ stands in ``signoff/pending``.
        window overlaps. A 50 ps change at the group boundaries moves 0.4% of a
        group's charge, a -48 dBc spur, and the d_cosim runs cannot see it.
      - High
-     - Not built yet. The rule for the routed sequencer: the integrate outputs
-       reach the drivers with matched delays, or the drivers retime them on
-       one balanced clock. Retiming flip-flops at transistor level made the
-       chain run about four times slower and were taken out of the first cut
-       (see the design failures).
-     - Not built yet (``review_sequencer_skew`` in ``signoff/pending``); it
-       needs the sequencer's routed netlist.
+     - The sequencer's integrate outputs only select a window, and change two
+       clocks away from its edges. The drivers take every window edge from two
+       identical flip-flops on one clock net, which register the CMFB phases
+       that the sequencer issues a clock early; each integrate line is the
+       NAND of its select and its phase, so both group boundaries are the same
+       transition of the same two flip-flops. Retiming all ten phases with
+       flip-flops doubled the chain's time (see the design failures).
+     - ``make model-records`` takes the routed sequencer's arrivals at the
+       slow and fast Liberty corners (flow bench) into the model: windows
+       timed straight from the outputs would give -56 and -34 dBc, the
+       retimed windows give under -76 dBc (``doc/model.rst``). The sequencer
+       testbench checks that every select holds through the clock on each
+       side of both edges of its window.
    * - C2
      - A switched-capacitor gate bias samples the gm gate, so a tone at the
        switching rate aliases to DC ahead of the sinc and fills a null.

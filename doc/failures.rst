@@ -338,3 +338,64 @@ off. The sequencer now closes both shares in reset, so the bus is held at vcm
 through the banks' reset switches, and leaves group B's share and sample out of
 the first frame. Every run now meets the 1 mV condition, the worst first sample
 0.54 mV off (``make reset``, ``doc/records.rst``).
+
+Routed sequencer skew at the group boundaries
+---------------------------------------------
+
+The first routed sequencer (``make sequencer-flow``, before the drivers took
+the window edges from their own flip-flops) reset ``integrate[0]`` through a
+set-type flip-flop, whose output rose 426 ps after the others at the slow
+Liberty corner and 70 ps after them at the fast one. Had the drivers taken the
+windows straight from those outputs, the overlaps at the two group boundaries
+would have differed by 588 ps at slow, with an 85 ps gap where window 7 hands
+over to window 0, and by 108 ps at fast. The model turns these into interleave
+spurs of -56 and -34 dBc (``tools/skew_spur.py`` with the model parameters of
+ss_cold and ff_hot). Even equal flip-flops leave 10 to 30 ps between outputs,
+and at ff_hot 10 ps is a -55 dBc spur. The sequencer's integrate outputs now
+only select a window, two clocks ahead of its edges, and every edge comes from
+the two CMFB phase flip-flops in the drivers.
+
+Ten retiming flip-flops doubled the chain's time
+------------------------------------------------
+
+Retiming all eight integrate phases and both CMFB phases with dfxtp_1
+flip-flops in the drivers took the model bench at tt from 2.7 to 5.7 CPU
+minutes, most of it in the bench's 1 MHz chain transient. Clocking them only
+at window edges through a dlclkp_1 did not help (6.3 CPU minutes). A 0.4 us
+chain transient showed why: its matrix load grew from 25 to 48 s and its time
+points from 5,330 to 6,819, so the cost lies in the devices themselves, not in
+their clock. The drivers now hold two flip-flops, for the even and odd window
+phases, and each integrate line is one NAND of its select and its phase; the
+model bench at tt takes 3.2 CPU minutes.
+
+Window overlap too short with shared phases
+-------------------------------------------
+
+With the window edges taken from the two phase flip-flops, one buf_1 in each
+phase's delay gave overlaps of only 38 to 62 ps at ff_hot and 65 to 88 ps at
+tt, because the flip-flop's output rises later than it falls. Two buffers gave
+80 to 105 ps at ff_hot. Three buf_1 give 121 to 145 ps at ff_hot, 171 to
+196 ps at tt and 263 to 309 ps at ss_cold (``benches/drivers_timing.sp``),
+inside the 100 to 400 ps budget.
+
+Model null floor from the AC coupling
+-------------------------------------
+
+The model's first null records shifted the second 40 MHz run by 90 degrees of
+phase, so that tone started at zero. Its first quarter period then put a step
+behind the AC coupling, which decays over microseconds and read as a -64 dB
+residue whatever the output resistance. The second run now starts a quarter
+period later at its peak, as the chain bench does.
+
+Ideal switches in the model
+---------------------------
+
+With ideal integrate switches the model shared each closing bank's charge
+half and half with the opening one during every overlap, so the overlap's
+length no longer mattered and a skew between the group boundaries gave no
+spur. The switches now have their measured resistance (``r_switch_ohm`` of
+``benches/model_parts.sp``), and each bank hangs on the gm output through it
+for the whole window. The output then runs ahead of the bank by the signal
+current times that resistance, and the departing CMFB set carries that charge
+away, which is the mechanism of the null residue found on the transistors
+(``doc/null_depth.rst``).

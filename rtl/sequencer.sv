@@ -28,14 +28,21 @@ module sequencer (
         else        count <= next_count;
     end
 
-    // Decode the phases of the coming clock
-    logic [2:0] next_window;
+    // Decode the phases of the coming clock. The drivers take every window edge from the
+    // CMFB phases, which they register again on one clock net, so that no edge carries this
+    // block's output skew. integrate[k] only selects window k, from the middle of window k - 1
+    // to the middle of window k + 1, and the CMFB phases are decoded one clock further ahead.
+    logic [4:0] ahead;
     logic [7:0] next_int;
     logic       next_share_a, next_share_b, next_reset_a, next_reset_b;
     logic       next_adc_sample, next_adc_clear, next_cmfb_1, next_cmfb_2;
 
-    assign next_window     = next_count[4:2];
-    assign next_int        = 8'b1 << next_window;
+    assign ahead = count + 5'd2;
+
+    always_comb
+        for (int bank = 0; bank < 8; bank++)
+            next_int[bank] = 5'(next_count - 5'(4 * bank) + 5'd2) < 5'd8;
+
     assign next_share_a    = next_count >= 5'd17 && next_count <= 5'd23;
     assign next_share_b    = next_count >= 5'd1  && next_count <= 5'd7;
     assign next_reset_a    = next_count >= 5'd25 && next_count <= 5'd29;
@@ -44,8 +51,8 @@ module sequencer (
                           || (next_count >= 5'd2  && next_count <= 5'd6);
     assign next_adc_clear  = next_count == 5'd15 || next_count == 5'd16
                           || next_count == 5'd31 || next_count == 5'd0;
-    assign next_cmfb_1     = !next_window[0];
-    assign next_cmfb_2     = next_window[0];
+    assign next_cmfb_1     = !ahead[2];
+    assign next_cmfb_2     = ahead[2];
 
     // Group B integrates nothing in the first frame after release, so its share and
     // its ADC sample are left out until group B first integrates, at clock 16. The

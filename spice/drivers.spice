@@ -6,48 +6,64 @@
 + share_b_b reset_a reset_a_b reset_b reset_b_b cmfb_1 cmfb_1_b cmfb_2 cmfb_2_b rst adc_sample
 + adc_clear
 
-* Integrate phases. A window turns on through the NOR's direct input and turns off only
-* when the delayed copy has fallen too, so adjacent windows overlap by the buffer delay.
-* Both lines are driven by inv_4 stages, so a femtofarad of line mismatch moves an edge by
-* about 1.5 ps; the NOR drives only the first of them.
+* Window edges. The sequencer's integrate outputs only select a window, and every edge comes
+* from the CMFB phases, which the sequencer issues one clock early and two identical
+* flip-flops on one clock net take again. No edge then carries the routed sequencer's output
+* skew, which reaches hundreds of ps between the two group boundaries.
+xparity_clock clk vss vss vdd vdd parity_clk sky130_fd_sc_hd__clkbuf_1  ; clkbuf_1: two flip-flop clock pins
+xeven_retime parity_clk s_cmfb_1 vss vss vdd vdd even sky130_fd_sc_hd__dfxtp_1  ; dfxtp_1: no reset, and the same cell for both phases
+xodd_retime parity_clk s_cmfb_2 vss vss vdd vdd odd sky130_fd_sc_hd__dfxtp_1
+
+* A window turns on with its parity phase and turns off only when the delayed copy of the
+* phase has fallen too, so adjacent windows overlap by the buffer delay. Both lines of a
+* window are driven by inv_4 stages, so a femtofarad of line mismatch moves an edge by about
+* 1.5 ps; the NAND drives only the first of them.
+xeven_delay0 even vss vss vdd vdd even_delay1 sky130_fd_sc_hd__buf_1  ; three buf_1: the overlap, 120 to 280 ps over the corners
+xeven_delay1 even_delay1 vss vss vdd vdd even_delay2 sky130_fd_sc_hd__buf_1
+xeven_delay2 even_delay2 vss vss vdd vdd even_delayed sky130_fd_sc_hd__buf_1
+xeven_stretch even even_delayed vss vss vdd vdd even_window sky130_fd_sc_hd__or2_1  ; or2_1: four NAND inputs
+xodd_delay0 odd vss vss vdd vdd odd_delay1 sky130_fd_sc_hd__buf_1
+xodd_delay1 odd_delay1 vss vss vdd vdd odd_delay2 sky130_fd_sc_hd__buf_1
+xodd_delay2 odd_delay2 vss vss vdd vdd odd_delayed sky130_fd_sc_hd__buf_1
+xodd_stretch odd odd_delayed vss vss vdd vdd odd_window sky130_fd_sc_hd__or2_1
+
 * int0
-xint0_delay s_int0 vss vss vdd vdd int0_delayed sky130_fd_sc_hd__buf_1  ; buf_1: about 100 ps at tt, most of the overlap
-xint0_nor s_int0 int0_delayed vss vss vdd vdd int0_n sky130_fd_sc_hd__nor2_1  ; nor2_1: drives one inv_4 input, about 10 fF
+xint0_nand s_int0 even_window vss vss vdd vdd int0_n sky130_fd_sc_hd__nand2_1  ; nand2_1: drives one inv_4 input, about 10 fF
 xint0_inv int0_n vss vss vdd vdd int0 sky130_fd_sc_hd__inv_4  ; inv_4: two 4 um NMOS gates and the line, about 1.5 ps per fF
 xint0_inv_b int0 vss vss vdd vdd int0_b sky130_fd_sc_hd__inv_4  ; inv_4: two 8 um PMOS gates, about 50 fF, with edges near 80 ps
+
 * int1
-xint1_delay s_int1 vss vss vdd vdd int1_delayed sky130_fd_sc_hd__buf_1
-xint1_nor s_int1 int1_delayed vss vss vdd vdd int1_n sky130_fd_sc_hd__nor2_1
+xint1_nand s_int1 odd_window vss vss vdd vdd int1_n sky130_fd_sc_hd__nand2_1
 xint1_inv int1_n vss vss vdd vdd int1 sky130_fd_sc_hd__inv_4
 xint1_inv_b int1 vss vss vdd vdd int1_b sky130_fd_sc_hd__inv_4
+
 * int2
-xint2_delay s_int2 vss vss vdd vdd int2_delayed sky130_fd_sc_hd__buf_1
-xint2_nor s_int2 int2_delayed vss vss vdd vdd int2_n sky130_fd_sc_hd__nor2_1
+xint2_nand s_int2 even_window vss vss vdd vdd int2_n sky130_fd_sc_hd__nand2_1
 xint2_inv int2_n vss vss vdd vdd int2 sky130_fd_sc_hd__inv_4
 xint2_inv_b int2 vss vss vdd vdd int2_b sky130_fd_sc_hd__inv_4
+
 * int3
-xint3_delay s_int3 vss vss vdd vdd int3_delayed sky130_fd_sc_hd__buf_1
-xint3_nor s_int3 int3_delayed vss vss vdd vdd int3_n sky130_fd_sc_hd__nor2_1
+xint3_nand s_int3 odd_window vss vss vdd vdd int3_n sky130_fd_sc_hd__nand2_1
 xint3_inv int3_n vss vss vdd vdd int3 sky130_fd_sc_hd__inv_4
 xint3_inv_b int3 vss vss vdd vdd int3_b sky130_fd_sc_hd__inv_4
+
 * int4
-xint4_delay s_int4 vss vss vdd vdd int4_delayed sky130_fd_sc_hd__buf_1
-xint4_nor s_int4 int4_delayed vss vss vdd vdd int4_n sky130_fd_sc_hd__nor2_1
+xint4_nand s_int4 even_window vss vss vdd vdd int4_n sky130_fd_sc_hd__nand2_1
 xint4_inv int4_n vss vss vdd vdd int4 sky130_fd_sc_hd__inv_4
 xint4_inv_b int4 vss vss vdd vdd int4_b sky130_fd_sc_hd__inv_4
+
 * int5
-xint5_delay s_int5 vss vss vdd vdd int5_delayed sky130_fd_sc_hd__buf_1
-xint5_nor s_int5 int5_delayed vss vss vdd vdd int5_n sky130_fd_sc_hd__nor2_1
+xint5_nand s_int5 odd_window vss vss vdd vdd int5_n sky130_fd_sc_hd__nand2_1
 xint5_inv int5_n vss vss vdd vdd int5 sky130_fd_sc_hd__inv_4
 xint5_inv_b int5 vss vss vdd vdd int5_b sky130_fd_sc_hd__inv_4
+
 * int6
-xint6_delay s_int6 vss vss vdd vdd int6_delayed sky130_fd_sc_hd__buf_1
-xint6_nor s_int6 int6_delayed vss vss vdd vdd int6_n sky130_fd_sc_hd__nor2_1
+xint6_nand s_int6 even_window vss vss vdd vdd int6_n sky130_fd_sc_hd__nand2_1
 xint6_inv int6_n vss vss vdd vdd int6 sky130_fd_sc_hd__inv_4
 xint6_inv_b int6 vss vss vdd vdd int6_b sky130_fd_sc_hd__inv_4
+
 * int7
-xint7_delay s_int7 vss vss vdd vdd int7_delayed sky130_fd_sc_hd__buf_1
-xint7_nor s_int7 int7_delayed vss vss vdd vdd int7_n sky130_fd_sc_hd__nor2_1
+xint7_nand s_int7 odd_window vss vss vdd vdd int7_n sky130_fd_sc_hd__nand2_1
 xint7_inv int7_n vss vss vdd vdd int7 sky130_fd_sc_hd__inv_4
 xint7_inv_b int7 vss vss vdd vdd int7_b sky130_fd_sc_hd__inv_4
 
@@ -63,11 +79,11 @@ xreset_b_inv reset_b_b vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_2
 
 * CMFB phases. Each turns on only when its delayed copy has risen and turns off at
 * once, so the two sets of refresh switches break before they make.
-xcmfb1_delay s_cmfb_1 vss vss vdd vdd cmfb1_delayed sky130_fd_sc_hd__clkdlybuf4s50_1  ; clkdlybuf4s50_1: longer than the NAND and inverter, the gap between the two phases
-xcmfb1_nand s_cmfb_1 cmfb1_delayed vss vss vdd vdd cmfb_1_b sky130_fd_sc_hd__nand2_1  ; nand2_1 and inv_1: eight minimum switch gates, about 15 fF
+xcmfb1_delay even vss vss vdd vdd cmfb1_delayed sky130_fd_sc_hd__clkdlybuf4s50_1  ; clkdlybuf4s50_1: longer than the NAND and inverter, the gap between the two phases
+xcmfb1_nand even cmfb1_delayed vss vss vdd vdd cmfb_1_b sky130_fd_sc_hd__nand2_1  ; nand2_1 and inv_1: eight minimum switch gates, about 15 fF
 xcmfb1_inv cmfb_1_b vss vss vdd vdd cmfb_1 sky130_fd_sc_hd__inv_1
-xcmfb2_delay s_cmfb_2 vss vss vdd vdd cmfb2_delayed sky130_fd_sc_hd__clkdlybuf4s50_1
-xcmfb2_nand s_cmfb_2 cmfb2_delayed vss vss vdd vdd cmfb_2_b sky130_fd_sc_hd__nand2_1
+xcmfb2_delay odd vss vss vdd vdd cmfb2_delayed sky130_fd_sc_hd__clkdlybuf4s50_1
+xcmfb2_nand odd cmfb2_delayed vss vss vdd vdd cmfb_2_b sky130_fd_sc_hd__nand2_1
 xcmfb2_inv cmfb_2_b vss vss vdd vdd cmfb_2 sky130_fd_sc_hd__inv_1
 
 * clock input buffer, feeding the sequencer
@@ -109,4 +125,6 @@ cw_cmfb_2 cmfb_2 vss 10f
 cw_cmfb_2_b cmfb_2_b vss 10f
 cw_adc_sample adc_sample vss 40f
 cw_adc_clear adc_clear vss 40f
+cw_even_window even_window vss 5f
+cw_odd_window odd_window vss 5f
 .ends drivers

@@ -32,11 +32,43 @@ module sequencer_tb;
 
     always #(CLOCK_PS / 2) clk = ~clk;
 
-    // Pack the outputs in the order of the d_cosim vector
+    // The drivers register the CMFB phases once more on the same clock, and open window k
+    // where its select meets the phase of its parity
+    logic       cmfb_1_switch, cmfb_2_switch;
+    logic [7:0] integrate_switch;
+
+    always_ff @(posedge clk) begin
+        cmfb_1_switch <= cmfb_1;
+        cmfb_2_switch <= cmfb_2;
+    end
+
+    always_comb
+        for (int bank = 0; bank < 8; bank++)
+            integrate_switch[bank] = integrate[bank] && (bank % 2 ? cmfb_2_switch : cmfb_1_switch);
+
+    // Pack the phases at the switches, and the sequencer's own outputs, in the order of the
+    // d_cosim vector
     function automatic logic [15:0] outputs();
+        return {cmfb_2_switch, cmfb_1_switch, adc_clear, adc_sample, reset_b, reset_a,
+                share_b, share_a, integrate_switch};
+    endfunction
+
+    function automatic logic [15:0] sequencer_outputs();
         return {cmfb_2, cmfb_1, adc_clear, adc_sample, reset_b, reset_a,
                 share_b, share_a, integrate};
     endfunction
+
+    // A select must hold through the clock on each side of both edges of its window, so
+    // that its own edges fall where the parity phase keeps the window shut
+    task automatic check_selects(int frame, int c);
+        for (int bank = 0; bank < 8; bank++) begin
+            int offset = (c - 4 * bank + 32) % 32;
+            if ((offset == 31 || offset == 0 || offset == 3 || offset == 4) && !integrate[bank]) begin
+                failures++;
+                $display("frame %0d clock %0d: window %0d not selected next to its edge", frame, c, bank);
+            end
+        end
+    endtask
 
     // Expected outputs during clock c of a frame; in the first frame after release group B,
     // which has integrated nothing, is neither shared nor sampled
@@ -58,8 +90,8 @@ module sequencer_tb;
 
     localparam logic [15:0] RESET_STATE = 16'b0110_1111_0000_0001;
 
-    task automatic check(string what, logic [15:0] want);
-        logic [15:0] got = outputs();
+    task automatic check(string what, logic [15:0] want, bit at_switches = 1'b1);
+        logic [15:0] got = at_switches ? outputs() : sequencer_outputs();
         if ($isunknown(got)) begin
             unknown_outputs++;
             $display("%s: unknown output %b", what, got);
@@ -78,7 +110,7 @@ module sequencer_tb;
         #100;
         rst_n = 1'b0;
         #1;
-        check("reset before any clock edge", RESET_STATE);
+        check("reset before any clock edge", RESET_STATE, 1'b0);
         repeat (3) @(posedge clk);
         #(CLOCK_PS / 4);
         check("reset with clock running", RESET_STATE);
@@ -95,11 +127,12 @@ module sequencer_tb;
                 @(posedge clk);
                 #(CLOCK_PS / 4);
                 check($sformatf("frame %0d clock %0d", frame, c), expected(c, frame == 0));
-                if (integrate == 8'b0) begin
+                check_selects(frame, c);
+                if (integrate_switch == 8'b0) begin
                     failures++;
                     $display("frame %0d clock %0d: no integrate phase", frame, c);
                 end
-                if ($countones(integrate) > 1) begin
+                if ($countones(integrate_switch) > 1) begin
                     failures++;
                     $display("frame %0d clock %0d: two integrate phases", frame, c);
                 end
@@ -118,7 +151,10 @@ module sequencer_tb;
         #(CLOCK_PS / 8);
         rst_n = 1'b0;
         #1;
-        check("reset in mid-frame", RESET_STATE);
+        check("reset in mid-frame", RESET_STATE, 1'b0);
+        @(posedge clk);
+        #(CLOCK_PS / 4);
+        check("reset in mid-frame, next clock", RESET_STATE);
         @(negedge clk);
         rst_n = 1'b1;
         @(posedge clk);

@@ -1,0 +1,239 @@
+"""Tests of the datasheet's figures."""
+
+import json
+
+import pytest
+
+import datasheet
+from measure import MeasurementError
+
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.98
+temp = 85
+
+[[spec]]
+name = "gain"
+figure = "chain.gain_db"
+min = 10
+unit = "dB"
+about = "gain at 1 MHz"
+
+[[spec]]
+name = "spur"
+figure = "mismatch.spur_dbc"
+max = -50
+corners = ["tt"]
+samples = 3
+unit = "dBc"
+about = "interleave spur, worst sample"
+
+[[spec]]
+name = "depth_stretch"
+figure = "chain.null_depth_db"
+min = 60
+stretch = true
+unit = "dB"
+about = "first null depth, stretch"
+
+[[spec]]
+name = "power"
+figure = "power.total_mw"
+max = 2
+corners = ["tt"]
+unit = "mW"
+about = "supply power"
+
+[[spec]]
+name = "setup"
+figure = "flow.setup_slack_ns"
+min = 0
+corners = ["tt"]
+unit = "ns"
+about = "worst setup slack"
+"""
+
+VALUES = [
+    ("gain", "tt", 16.4, "dB"), ("gain", "ss_cold", 16.9, "dB"), ("gain", "ff_hot", 12.0, "dB"),
+    ("spur", "tt sample 1", -64.1, "dBc"), ("spur", "tt sample 2", -55.0, "dBc"), ("spur", "tt sample 3", -70.2, "dBc"),
+    ("depth_stretch", "tt", 68.8, "dB"), ("depth_stretch", "ss_cold", 58.6, "dB"), ("depth_stretch", "ff_hot", 69.7, "dB"),
+    ("power", "tt", 2.5, "mW"),
+]
+
+TABLE_STATUS = {"gain at 1 MHz": "met", "interleave spur, worst sample": "met",
+                "first null depth, stretch": "missed (stretch)", "supply power": "missed",
+                "worst setup slack": "not measured"}
+
+README = """# aitsinc
+
+## Block diagram
+
+```
+ inp --- gm --- banks --- outp
+```
+"""
+
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},schematic" for row, where, value, unit in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def summaries(tmp_path, rows):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    corners, table = datasheet.read_limits(limits)
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", rows))
+    return {limit.name: datasheet.summarise(limit, values.get(limit.name, []), corners) for limit in table}
+
+
+def write_run(folder, rows, statuses=TABLE_STATUS, name="aitsinc"):
+    (folder / "spec").mkdir(parents=True)
+    write_values(folder / "spec" / "values.csv", rows)
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    table += [f"| {about} | | | | | | | {status} |" for about, status in statuses.items()]
+    (folder / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "inputs": {}}))
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        chain = folder / "spec" / "chain" / corner
+        chain.mkdir(parents=True)
+        (chain / "cells.spice").write_text("* The cells of bench chain\n* core, extracted by the project\n* core\n")
+        (chain / "command.log").write_text("chain: done\ngain_db = 16.4\nnull_depth_any_phase_db = 68.3\n")
+
+
+def write_records(folder):
+    folder.mkdir()
+    (folder / "frequency_response.csv").write_text(
+        "frequency_hz,gain_db,sinc_db\n100000.0,16.56,16.70\n1000000.0,16.51,16.56\n4000000.0,13.70,14.29\n")
+    (folder / "nulls.csv").write_text("frequency_hz,depth_db\n10000000.0,53.2\n40000000.0,64.8\n")
+    (folder / "null_depth_rout.csv").write_text(
+        "rout_ohm,depth_db,depth_no_refresh_db,formula_db\n1000000.0,54.4,54.6,54.1\n10000000.0,61.7,65.1,74.1\n")
+
+
+@pytest.fixture(name="inputs")
+def inputs_fixture(tmp_path):
+    write_run(tmp_path / "aitsinc", VALUES)
+    write_run(tmp_path / "core", [("gain", "tt", 16.0, "dB")], statuses={"gain at 1 MHz": "met"}, name="core")
+    write_records(tmp_path / "records")
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "README.md").write_text(README)
+    (tmp_path / "layout.png").write_bytes(b"\x89PNG")
+    return tmp_path
+
+
+def arguments(folder, *more):
+    return ["--signoff", folder / "aitsinc", "--limits", folder / "limits.toml", "--core-signoff", folder / "core",
+            "--core-limits", folder / "limits.toml", "--records", folder / "records", "--readme", folder / "README.md",
+            "--layout-png", folder / "layout.png", "--out", folder / "doc" / "datasheet.md", "--no-plots",
+            "--run", "test run A", "--records-run", "test records B", *more]
+
+
+def test_least_typical_greatest_over_corners(tmp_path):
+    gain = summaries(tmp_path, VALUES)["gain"]
+    assert (gain.least.where, gain.least.value) == ("ff_hot", 12.0)
+    assert gain.typical.value == 16.4
+    assert (gain.greatest.where, gain.greatest.value) == ("ss_cold", 16.9)
+    assert gain.worst.where == "ff_hot"
+    assert gain.status == "met" and not gain.unmeasured
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_worst_mismatch_sample_in_any_order(tmp_path, order):
+    samples = [row for row in VALUES if row[0] == "spur"]
+    spur = summaries(tmp_path, [samples[index] for index in order])["spur"]
+    assert (spur.worst.sample, spur.worst.value) == (2, -55.0)
+    assert spur.status == "met"
+    assert datasheet.row_cells(spur)[1] == "worst -55 (sample 2) of 3"
+
+
+def test_statuses(tmp_path):
+    found = summaries(tmp_path, VALUES[:2] + VALUES[3:])
+    assert found["power"].status == "missed"
+    assert found["depth_stretch"].status == "stretch missed"
+    assert found["depth_stretch"].worst.where == "ss_cold"
+    assert found["setup"].status == "not measured"
+    assert found["gain"].unmeasured == ["ff_hot"]
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", VALUES)
+    lines = path.read_text().splitlines()
+    lines[3] = "gain,ff_hot,1.2x3,dB,schematic"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="line 4: value '1.2x3' is not a number"):
+        datasheet.read_values(path)
+
+
+def test_empty_values_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="holds no figures"):
+        datasheet.read_values(write_values(tmp_path / "values.csv", []))
+
+
+def test_datasheet_written(inputs, helpers):
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode == 0, result.stderr
+    text = (inputs / "doc" / "datasheet.md").read_text()
+    assert text.startswith("<!-- Generated by tools/datasheet.py")
+    assert "| `gain` | gain at 1 MHz | at least 10 | 12 (ff_hot) | 16.4 | 16.9 (ss_cold) | dB | extracted core | met |" in text
+    assert "| `power` | supply power | at most 2 (tt) |  | 2.5 |  | mW | schematic | missed |" in text
+    assert "| `depth_stretch` |" in text and "stretch missed" in text
+    assert "| `setup` | worst setup slack | at least 0 (tt) |  |  |  | ns | flow | not measured |" in text
+    assert "test run A" in text and "test records B" in text
+    assert " inp --- gm --- banks --- outp" in text
+
+
+def test_missing_run_folder_fails(inputs, helpers):
+    result = helpers.run("datasheet.py", *arguments(inputs, "--signoff", inputs / "absent"))
+    assert result.returncode != 0
+    assert "absent does not exist" in result.stderr
+    assert not (inputs / "doc" / "datasheet.md").exists()
+
+
+def test_garbled_record_fails(inputs, helpers):
+    (inputs / "records" / "nulls.csv").write_text("frequency_hz,depth_db\n40000000.0,six\n")
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert "nulls.csv line 2: depth_db 'six' is not a number" in result.stderr
+
+
+def test_row_of_another_configuration_fails(inputs, helpers):
+    write_values(inputs / "core" / "spec" / "values.csv", [("core_boost_margin", "tt", 66.6, "deg")])
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert "core_boost_margin" in result.stderr
+
+
+def test_status_against_the_signoff_table(inputs, helpers):
+    write_run(inputs / "other", VALUES, statuses={**TABLE_STATUS, "supply power": "met"})
+    result = helpers.run("datasheet.py", *arguments(inputs, "--signoff", inputs / "other"))
+    assert result.returncode != 0
+    assert "row power: missed here, but 'met'" in result.stderr
+
+
+def test_plots_small(inputs, helpers):
+    pytest.importorskip("matplotlib")
+    more = [argument for argument in arguments(inputs) if argument != "--no-plots"]
+    result = helpers.run("datasheet.py", *more, "--plots", inputs / "doc")
+    assert result.returncode == 0, result.stderr
+    assert "no chain figures for datasheet_sinad.png" in result.stderr
+    for name in ("response", "null_depth", "rout"):
+        data = (inputs / "doc" / f"datasheet_{name}.png").read_bytes()
+        width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+        assert (width, height) == (800, 500)
+        assert len(data) < 100_000
+        assert f"(datasheet_{name}.png)" in (inputs / "doc" / "datasheet.md").read_text()

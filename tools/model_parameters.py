@@ -1,0 +1,87 @@
+"""Model parameters from the block benches' figures."""
+
+import math
+import re
+
+import numpy as np
+
+from measure import MeasurementError
+from model_run import ModelParameters
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+PARTS = ("gm_1m_ms", "c_node_ff", "c_refresh_ff", "c_bank_ff", "c_bus_ff", "c_adc_ff", "r_switch_ohm")
+ROUT = ("rout_100k_mohm",)
+TIMING = ("overlap_ab_ps", "overlap_ba_ps", "overlap_inner_ps")
+
+
+def figures(text, names, source):
+    """The named 'name = number' figures of a log; every one must be there, once, and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasurementError(f"{source} prints {name} twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"{source}: {name} = {value} is no number") from None
+        if not math.isfinite(number):
+            raise MeasurementError(f"{source}: {name} is not finite")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{source} does not print {', '.join(missing)}")
+    return found
+
+
+def highpass_corner(frequencies, magnitudes, reference=1e6):
+    """Frequency below the reference at which the magnitude is 3 dB under its value there (Hz)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitudes = np.asarray(magnitudes, dtype=float)
+    if frequencies.shape != magnitudes.shape or frequencies.size < 2:
+        raise MeasurementError("the transconductance sweep is empty or uneven")
+    if np.any(np.diff(frequencies) <= 0) or np.any(magnitudes <= 0):
+        raise MeasurementError("the transconductance sweep is not a rising sweep of positive magnitudes")
+    if not frequencies[0] <= reference <= frequencies[-1]:
+        raise MeasurementError(f"the sweep does not reach {reference:g} Hz")
+    rising = magnitudes[frequencies <= reference]
+    if np.any(np.diff(rising) < -1e-6 * rising[1:]):
+        raise MeasurementError("the transconductance does not rise steadily up to the reference")
+    level = np.exp(np.interp(np.log(reference), np.log(frequencies), np.log(magnitudes))) / math.sqrt(2)
+    below = np.flatnonzero((frequencies < reference) & (magnitudes < level))
+    if below.size == 0:
+        raise MeasurementError("the transconductance never falls 3 dB below its 1 MHz value")
+    low = below[-1]
+    high = low + 1
+    fraction = (math.log(level) - math.log(magnitudes[low])) / (math.log(magnitudes[high]) - math.log(magnitudes[low]))
+    return math.exp(math.log(frequencies[low]) + fraction * (math.log(frequencies[high]) - math.log(frequencies[low])))
+
+
+def model_parameters(parts, rout, timing, corner, clear_pct, reset_pct):
+    """The model's parameters from the parts, rout and drivers_timing figures (SI units)."""
+    if not (parts["gm_1m_ms"] > 0 and parts["c_bank_ff"] > 0 and parts["c_adc_ff"] > 0):
+        raise MeasurementError("transconductance, bank and ADC capacitance must be positive")
+    if not (rout["rout_100k_mohm"] > 0 and parts["r_switch_ohm"] > 0):
+        raise MeasurementError("the output and switch resistances must be positive")
+    # The transconductance at 1 MHz already carries the high-pass there; take it back out
+    highpass = math.sqrt(1 + (corner / 1e6) ** 2)
+    return ModelParameters(
+        GM=parts["gm_1m_ms"] * 1e-3 * highpass,
+        F_HIGHPASS=corner,
+        R_OUT=rout["rout_100k_mohm"] * 1e6,
+        C_BANK=parts["c_bank_ff"] * 1e-15,
+        C_NODE=max(parts["c_node_ff"], 0.0) * 1e-15,
+        C_REFRESH=max(parts["c_refresh_ff"], 0.0) * 1e-15,
+        C_BUS=max(parts["c_bus_ff"], 0.0) * 1e-15,
+        C_ADC=parts["c_adc_ff"] * 1e-15,
+        R_SWITCH=parts["r_switch_ohm"],
+        RESET_RESIDUE=abs(reset_pct) / 100,
+        CLEAR_RESIDUE=abs(clear_pct) / 100,
+        OVERLAP=timing["overlap_inner_ps"] * 1e-12,
+        OVERLAP_AB=timing["overlap_ab_ps"] * 1e-12,
+        OVERLAP_BA=timing["overlap_ba_ps"] * 1e-12,
+    )
