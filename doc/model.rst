@@ -1,0 +1,163 @@
+Real-number model
+=================
+
+``model/aitsinc_model.sv`` is a real-number SystemVerilog model of the whole
+sampler for chip-level simulation in Icarus. It takes ``clk``, ``rst_n`` and a
+real differential input, runs the project's own sequencer RTL for its phases,
+and gives the differential ADC sample as a real with ``adc_sample`` and
+``adc_clear``. ``model/model_tb.sv`` is its testbench, and
+``tools/model_run.py`` compiles and runs it from Python.
+
+Equations
+---------
+
+The AC coupling is a first-order high-pass with corner ``F_HIGHPASS``. The gm
+drives the current ``GM`` times the coupled input into its output node, whose
+capacitance is ``C_NODE`` plus the CMFB set ``C_REFRESH`` that is on it, and
+which leaks through ``R_OUT``:
+
+    C dv/dt = GM v_in - v / R_OUT
+
+Each bank that is on hangs on the output through the integrate switch
+``R_SWITCH``. With one bank on, the output and the bank are solved exactly, so
+the output runs ahead of the bank by the signal current times ``R_SWITCH``.
+While two banks are on, in an overlap, they trade charge through their switches
+(backward Euler in 2 ps steps). The windows follow the sequencer: the drivers
+register its CMFB phases, a window opens ``T_SWITCH`` after its edge and closes
+later by the overlap of its boundary, ``OVERLAP`` inside a group and
+``OVERLAP_AB`` and ``OVERLAP_BA`` at the two group boundaries. At every
+integrate edge the CMFB set on the output leaves with its charge and the other
+set joins at the reference. A group's four banks, the share bus ``C_BUS`` and,
+while ``adc_sample`` is high, the ADC capacitor ``C_ADC`` share their charge;
+the bus keeps the previous group's voltage between shares. A reset leaves
+``RESET_RESIDUE`` and the ADC clear ``CLEAR_RESIDUE`` of the voltage before
+it, and the sample is the ADC capacitor's voltage at the fall of
+``adc_sample``.
+
+With ``GM`` 0.7 mS, ``C_BANK`` 2 pF, ``C_ADC`` 1 pF and nothing else, the
+model gives 17.82 dB at DC, (gm T / C) x 4C / (4C + Cadc), and
+``tests/test_model.py`` checks this, the four-window sinc at 2.5 MHz, the null
+depth of a known leak, 20 log10(2 pi 40 MHz R C) within 0.5 dB, the refresh
+share as a gain term, and the spur of unequal group-boundary overlaps.
+
+Parameters and the model bench
+------------------------------
+
+The model bench (``benches/model.py``, row ``model_gain``) runs three block
+decks and the transistors' 1 MHz transient side by side at each corner, all on
+the extracted core, builds the model's parameters from the block decks alone,
+and prints the model's 1 MHz gain less the transistors'.
+
+=============================  ==========================================
+parameter                      measured by
+=============================  ==========================================
+GM, F_HIGHPASS                 ``benches/model_parts.sp``: differential
+                               transconductance from the input pins into
+                               the shorted gm outputs, 1 kHz to 10 MHz
+C_NODE, C_REFRESH, C_BANK,     ``benches/model_parts.sp``: differential
+C_BUS, C_ADC                   node capacitance at 1 MHz with every switch
+                               open, one CMFB set on, each bank on, and the
+                               ADC switch closed
+R_SWITCH                       ``benches/model_parts.sp``: real part of
+                               the branch that bank 0 adds at 100 MHz
+R_OUT                          ``benches/rout.sp``: 100 kHz resistance at
+                               0.8 V
+OVERLAP, OVERLAP_AB,           ``benches/drivers_timing.sp``: mean of the
+OVERLAP_BA                     NMOS and PMOS gate overlaps over two frames
+RESET_RESIDUE, CLEAR_RESIDUE   memory of the resets and the ADC clear in
+                               the bench's own 1 MHz transient
+=============================  ==========================================
+
+These figures come from ``make model-records`` on commit 59ba148 (extracted
+core, cmfb, bias and drivers as schematics):
+
+======================  =========  =========  =========
+figure                  tt         ss_cold    ff_hot
+======================  =========  =========  =========
+gain, model             16.511 dB  17.077 dB  16.344 dB
+gain, transistors       16.432 dB  16.917 dB  16.283 dB
+gain_error_db           0.079 dB   0.160 dB   0.062 dB
+GM                      0.628 mS   0.744 mS   0.548 mS
+F_HIGHPASS              23.6 kHz   19.8 kHz   28.9 kHz
+R_OUT                   1346 Mohm  1206 Mohm  317 Mohm
+C_BANK                  2012 fF    2235 fF    1787 fF
+C_NODE                  168.6 fF   172.3 fF   165.9 fF
+C_REFRESH               18.7 fF    19.5 fF    17.0 fF
+C_BUS                   156.0 fF   160.0 fF   151.4 fF
+C_ADC                   1032 fF    1142 fF    917 fF
+R_SWITCH                459 ohm    3017 ohm   295 ohm
+OVERLAP_AB, OVERLAP_BA  182.3 ps   291.0,     133.4 ps
+                                   291.9 ps
+======================  =========  =========  =========
+
+The model reads 0.06 to 0.16 dB above the transistors, inside the 0.3 dB of
+``model_gain``. The model bench takes about 3.2 CPU minutes a corner, most of
+it in the 1.47 us chain transient.
+
+Frequency response and nulls
+----------------------------
+
+``make model-records`` also runs the model at the tt parameters above for
+tones from 100 kHz to 200 MHz (``build/records/model/records/``). Tones clear
+of the multiples of 5 MHz give the response, and each multiple of 10 MHz,
+which aliases onto DC, gives a null depth by two runs a quarter period apart.
+
+The passband reads 16.56, 16.65, 16.51 and 15.94 dB at 0.1, 0.5, 1 and 2 MHz,
+against 16.71 dB at DC, and falls below the ideal |sinc(4 f T)| by 0.05 dB at
+1 MHz and 0.6 dB at 4 MHz, because the gm output and the share bus carry part
+of one window's charge into the next. The multiples of 10 MHz that are not
+multiples of 40 MHz, which the sum of four windows nulls, lie 109 to 118 dB
+down. The true sinc nulls at 40, 80, 120, 160 and 200 MHz all read 71.0 to
+71.2 dB at the worst phase, where the chain bench on the transistors reads
+69.9 dB at tt (``signoff sim`` chain, commit 59ba148).
+
+Null depth against the output resistance
+----------------------------------------
+
+The same records sweep ``R_OUT`` at 40 MHz, with the refresh and without it:
+
+==========  ============  ==============  ===========================
+R_OUT       model         model without   1 / (2 pi 40 MHz R C)
+                          refresh
+==========  ============  ==============  ===========================
+1 Mohm      54.7 dB       54.6 dB         54.1 dB
+10 Mohm     69.6 dB       74.3 dB         74.1 dB
+100 Mohm    71.1 dB       92.9 dB         94.1 dB
+1 Gohm      71.1 dB       104.8 dB        114.1 dB
+10 Gohm     71.1 dB       107.7 dB        134.1 dB
+==========  ============  ==============  ===========================
+
+Below about 30 Mohm the leak sets the null as the formula says. At the design's
+1.35 Gohm the null is set by the CMFB set that leaves each window with the
+output's drop across the integrate switch (``doc/null_depth.rst``), 71.1 dB
+against 105 dB without it.
+
+Sequencer skew (case C1)
+------------------------
+
+``make model-records`` finally takes the routed sequencer's arrivals at the
+slow and fast Liberty corners (flow bench, ``build/flow/sequencer/
+integrate_arrivals.csv``) into the model with the parameters of ss_cold and
+ff_hot (``tools/skew_spur.py``):
+
+==========================================  ===========  ===========
+figure                                      slow         fast
+==========================================  ===========  ===========
+boundary overlaps differ, windows timed by  586.6 ps     108.4 ps
+the integrate outputs
+least overlap, same                         -156.8 ps    56.8 ps
+                                            (a gap)
+interleave spur, same                       -65.4 dBc    -33.7 dBc
+boundary overlaps differ, retimed           -0.9 ps      0.0 ps
+interleave spur, retimed                    -100.8 dBc   -104.2 dBc
+least time from a select edge to its        10.46 ns     11.90 ns
+window's next phase edge
+==========================================  ===========  ===========
+
+Timed straight from the sequencer's outputs, the windows would leave a
+-34 dBc spur at fast and a gap between window 7 and window 0 at slow. The
+drivers therefore take every window edge from their two phase flip-flops, and
+the sequencer's integrate outputs only select a window, two clocks away from
+its edges. The retimed overlaps are those of ``benches/drivers_timing.sp``,
+and the spur that is left comes from the integrate lines of the layout, which
+the mismatch bench measures on the extracted core.

@@ -32,9 +32,10 @@ deep.
 | core | `spice/core.spice`, `layout/core.tcl` | gm, four boost amplifiers and bank_array, drawn as one layout; each boost loop closes above the core |
 | cmfb | `spice/cmfb.spice` | two ping-pong sets of 10 fF refresh capacitors, one of which always senses the gm outputs |
 | bias | `spice/bias.spice` | iref mirrors, gm and current-source replicas, boost references |
-| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: window overlap with inv_4 line drivers, CMFB break-before-make, clock input buffer |
-| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
+| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: two flip-flops that register the CMFB phases and give every window edge, one NAND of select and phase per window with a three-buffer overlap, inv_4 line drivers, CMFB break-before-make, clock input buffer |
+| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim and placed and routed on sky130hd with OpenROAD-flow-scripts (`make sequencer-flow`); its integrate outputs only select a window, two clocks away from its edges, and its CMFB phases lead by a clock for the drivers' flip-flops; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
 | aitsinc | `spice/aitsinc.spice` | the top, included by the testbenches |
+| model | `model/aitsinc_model.sv` | real-number SystemVerilog model of the whole sampler for Icarus, with parameters measured by the model bench (`doc/model.rst`) |
 
 ## Layout
 
@@ -146,9 +147,17 @@ Run the tests of the measurement code and the sequencer:
 same on a clean clone for both configurations (`signoff/aitsinc.toml` for the
 whole sampler, `signoff/core.toml` for the drawn core alone) and prints
 `signoff/pending`, the list of open items. `make layout` builds and checks the
-core's layout, and `make layout-png` redraws `doc/core_layout.png`. The runs
-that CI does not make are `make known-answer`, `make reset` and `make
-crossed`; their results are recorded in `doc/`. `make crossed -j 7` runs its
+core's layout, and `make layout-png` redraws `doc/core_layout.png`. `make
+sequencer-flow` places and routes the sequencer with OpenROAD-flow-scripts
+under `build/flow/sequencer` (`make all` builds it too, so OpenROAD is needed
+as well). The runs that CI does not make are `make known-answer`, `make
+reset`, `make crossed` and `make model-records`; their results are recorded in
+`doc/`. `make model-records` runs the model bench at the three corners, the
+model's frequency response to 200 MHz, its null depth against the output
+resistance, and the spur of the routed sequencer's skew (`doc/model.rst`).
+`make datasheet DATASHEET_RUN="..." DATASHEET_RECORDS_RUN="..."` writes
+`doc/datasheet.md` and its plots from a finished sign-off run and the model
+records, naming both runs. `make crossed -j 7` runs its
 48 single-bench runs side by side, one `signoff sim` a worker; the last sweep
 (commit 4062328, extracted core) met every row and budget at all eight cases,
 the cmfb and startup benches included (`doc/crossed.rst`).
@@ -169,6 +178,8 @@ the cmfb and startup benches included (`doc/crossed.rst`).
 | known_answer | command, `benches/known_answer.py` | the null records with and without a known leak, and again with a coarse step (`make known-answer`) | 22 min (schematic core) |
 | reset | deck, `benches/reset.sp` | tone-free run from the release of reset, for every mismatch sample (`make reset`) | about 2 min per sample, estimated from the chain |
 | sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | 2 s |
+| flow | command, `tools/flow_report.py` | the routed sequencer of `make sequencer-flow` (OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5% derate), one OpenROAD session a corner with the flow's parasitics: worst setup and hold slack, route and antenna violations, and the arrivals of the integrate and CMFB outputs | 2 s, after a flow of 100 s wall and 2 CPU minutes in `make all` |
+| model | command, `benches/model.py` | block decks for the model's parameters (`benches/model_parts.sp`, `benches/rout.sp`, `benches/drivers_timing.sp`) beside a 1.47 us chain transient at 1 MHz, then the model in Icarus: the model's 1 MHz gain less the transistors' | 3.2 min |
 
 The chain's four first transients run side by side, each ngspice process in
 its own folder and on one thread, and the fine rerun follows them, so one chain
