@@ -26,7 +26,8 @@ module aitsinc_model #(
     parameter real T_SWITCH   = 0.0,
     parameter real OVERLAP    = 0.0,     // window overlap at the six boundaries inside a group
     parameter real OVERLAP_AB = 0.0,     // bank 3 to bank 4
-    parameter real OVERLAP_BA = 0.0      // bank 7 to bank 0
+    parameter real OVERLAP_BA = 0.0,     // bank 7 to bank 0
+    parameter real EVEN_END   = 0.0      // later arrival of the edge that ends an even window (s)
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -42,10 +43,10 @@ module aitsinc_model #(
     localparam int ADC = 9;
     localparam int NODES = 10;
 
-    // Phases from the sequencer. The drivers register the CMFB phases, issued a clock early,
-    // once more and open window k where its select meets the phase of its parity.
+    // Phases from the sequencer. The drivers open window k where its select meets cmfb_1, or
+    // its inverse for odd windows.
     logic [7:0] select, integrate;
-    logic share_a, share_b, reset_a, reset_b, sample, clear, cmfb_1, cmfb_2, even, odd;
+    logic share_a, share_b, reset_a, reset_b, sample, clear, cmfb_1, cmfb_2;
 
     sequencer phases (
         .clk(clk), .rst_n(rst_n), .integrate(select),
@@ -53,17 +54,13 @@ module aitsinc_model #(
         .adc_sample(sample), .adc_clear(clear), .cmfb_1(cmfb_1), .cmfb_2(cmfb_2)
     );
 
-    always_ff @(posedge clk) begin
-        even <= cmfb_1;
-        odd <= cmfb_2;
-    end
-
     always_comb
         for (int bank = 0; bank < 8; bank++)
-            integrate[bank] = select[bank] && (bank % 2 ? odd : even);
+            integrate[bank] = select[bank] && (bank % 2 ? !cmfb_1 : cmfb_1);
 
     // Switch gates after the drivers: every switch closes T_SWITCH after its edge, and an
-    // integrate switch opens later by the overlap of its boundary
+    // integrate switch opens later by the overlap of its boundary. The boundaries that end an
+    // even window, on the fall of cmfb_1, come EVEN_END later than the others.
     logic [7:0] int_on;
     logic share_a_on, share_b_on, reset_a_on, reset_b_on, sample_on, clear_on;
 
@@ -75,7 +72,8 @@ module aitsinc_model #(
 
     for (genvar bank = 0; bank < 8; bank++) begin : window
         always @(integrate[bank])
-            int_on[bank] <= #((T_SWITCH + (integrate[bank] ? 0.0 : overlap(bank))) * 1e12) integrate[bank];
+            int_on[bank] <= #((T_SWITCH + (integrate[bank] ? 0.0 : overlap(bank))
+                               + ((bank % 2 == 1) == integrate[bank] ? EVEN_END : 0.0)) * 1e12) integrate[bank];
     end
 
     always @(share_a) share_a_on <= #(T_SWITCH * 1e12) share_a;

@@ -17,7 +17,8 @@ module model_tb #(
     parameter real T_SWITCH      = 0.0,
     parameter real OVERLAP       = 0.0,
     parameter real OVERLAP_AB    = 0.0,
-    parameter real OVERLAP_BA    = 0.0
+    parameter real OVERLAP_BA    = 0.0,
+    parameter real EVEN_END      = 0.0
 );
 
     localparam real PI = 3.14159265358979;
@@ -35,7 +36,7 @@ module model_tb #(
         .GM(GM), .F_HIGHPASS(F_HIGHPASS), .R_OUT(R_OUT), .C_BANK(C_BANK), .C_NODE(C_NODE),
         .C_REFRESH(C_REFRESH), .C_BUS(C_BUS), .C_ADC(C_ADC), .R_SWITCH(R_SWITCH), .RESET_RESIDUE(RESET_RESIDUE),
         .CLEAR_RESIDUE(CLEAR_RESIDUE), .T_SWITCH(T_SWITCH), .OVERLAP(OVERLAP),
-        .OVERLAP_AB(OVERLAP_AB), .OVERLAP_BA(OVERLAP_BA)
+        .OVERLAP_AB(OVERLAP_AB), .OVERLAP_BA(OVERLAP_BA), .EVEN_END(EVEN_END)
     ) dut (
         .clk(clk), .rst_n(rst_n), .vin(vin), .vout(vout), .adc_sample(adc_sample), .adc_clear(adc_clear)
     );

@@ -28,16 +28,13 @@ module sequencer (
         else        count <= next_count;
     end
 
-    // Decode the phases of the coming clock. The drivers take every window edge from the
-    // CMFB phases, which they register again on one clock net, so that no edge carries this
-    // block's output skew. integrate[k] only selects window k, from the middle of window k - 1
-    // to the middle of window k + 1, and the CMFB phases are decoded one clock further ahead.
-    logic [4:0] ahead;
+    // Decode the phases of the coming clock. The drivers take every window edge from cmfb_1,
+    // so that the routed outputs' skew cannot unbalance the two group boundaries, which are both
+    // its rising edge. integrate[k] only selects window k, from the middle of window k - 1 to
+    // the middle of window k + 1.
     logic [7:0] next_int;
     logic       next_share_a, next_share_b, next_reset_a, next_reset_b;
     logic       next_adc_sample, next_adc_clear, next_cmfb_1, next_cmfb_2;
-
-    assign ahead = count + 5'd2;
 
     always_comb
         for (int bank = 0; bank < 8; bank++)
@@ -51,8 +48,8 @@ module sequencer (
                           || (next_count >= 5'd2  && next_count <= 5'd6);
     assign next_adc_clear  = next_count == 5'd15 || next_count == 5'd16
                           || next_count == 5'd31 || next_count == 5'd0;
-    assign next_cmfb_1     = !ahead[2];
-    assign next_cmfb_2     = ahead[2];
+    assign next_cmfb_1     = !next_count[2];
+    assign next_cmfb_2     = next_count[2];
 
     // Group B integrates nothing in the first frame after release, so its share and
     // its ADC sample are left out until group B first integrates, at clock 16. The

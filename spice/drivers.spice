@@ -6,25 +6,27 @@
 + share_b_b reset_a reset_a_b reset_b reset_b_b cmfb_1 cmfb_1_b cmfb_2 cmfb_2_b rst adc_sample
 + adc_clear
 
-* Window edges. The sequencer's integrate outputs only select a window, and every edge comes
-* from the CMFB phases, which the sequencer issues one clock early and two identical
-* flip-flops on one clock net take again. No edge then carries the routed sequencer's output
-* skew, which reaches hundreds of ps between the two group boundaries.
-xparity_clock clk vss vss vdd vdd parity_clk sky130_fd_sc_hd__clkbuf_1  ; clkbuf_1: two flip-flop clock pins
-xeven_retime parity_clk s_cmfb_1 vss vss vdd vdd even sky130_fd_sc_hd__dfxtp_1  ; dfxtp_1: no reset, and the same cell for both phases
-xodd_retime parity_clk s_cmfb_2 vss vss vdd vdd odd sky130_fd_sc_hd__dfxtp_1
+* Window phases. The sequencer's integrate outputs only select a window, and every window edge
+* comes from its cmfb_1 output: even windows follow it and odd windows its inverse, made here.
+* The two group boundaries, window 3 to 4 and window 7 to 0, are then both its rising edge, so
+* the routed sequencer's output skew, hundreds of ps between its outputs, cannot unbalance
+* them. The sequencer's cmfb_2 is left unused for the same reason.
+xeven_phase s_cmfb_1 vss vss vss vdd vdd even sky130_fd_sc_hd__xor2_1  ; xor2_1 both: the same cell makes each phase, so even and odd edges keep step
+xodd_phase s_cmfb_1 vdd vss vss vdd vdd odd sky130_fd_sc_hd__xor2_1
 
 * A window turns on with its parity phase and turns off only when the delayed copy of the
 * phase has fallen too, so adjacent windows overlap by the buffer delay. Both lines of a
 * window are driven by inv_4 stages, so a femtofarad of line mismatch moves an edge by about
 * 1.5 ps; the NAND drives only the first of them.
-xeven_delay0 even vss vss vdd vdd even_delay1 sky130_fd_sc_hd__buf_1  ; three buf_1: the overlap, 120 to 280 ps over the corners
+xeven_delay0 even vss vss vdd vdd even_delay1 sky130_fd_sc_hd__buf_1  ; four buf_1: the overlap, above 100 ps at ff_hot and below 400 ps at ss_cold
 xeven_delay1 even_delay1 vss vss vdd vdd even_delay2 sky130_fd_sc_hd__buf_1
-xeven_delay2 even_delay2 vss vss vdd vdd even_delayed sky130_fd_sc_hd__buf_1
+xeven_delay2 even_delay2 vss vss vdd vdd even_delay3 sky130_fd_sc_hd__buf_1
+xeven_delay3 even_delay3 vss vss vdd vdd even_delayed sky130_fd_sc_hd__buf_1
 xeven_stretch even even_delayed vss vss vdd vdd even_window sky130_fd_sc_hd__or2_1  ; or2_1: four NAND inputs
 xodd_delay0 odd vss vss vdd vdd odd_delay1 sky130_fd_sc_hd__buf_1
 xodd_delay1 odd_delay1 vss vss vdd vdd odd_delay2 sky130_fd_sc_hd__buf_1
-xodd_delay2 odd_delay2 vss vss vdd vdd odd_delayed sky130_fd_sc_hd__buf_1
+xodd_delay2 odd_delay2 vss vss vdd vdd odd_delay3 sky130_fd_sc_hd__buf_1
+xodd_delay3 odd_delay3 vss vss vdd vdd odd_delayed sky130_fd_sc_hd__buf_1
 xodd_stretch odd odd_delayed vss vss vdd vdd odd_window sky130_fd_sc_hd__or2_1
 
 * int0

@@ -58,8 +58,9 @@ def test_late_opening_of_window_zero_raises_the_spur(tmp_path, helpers):
                                              arrivals_file(tmp_path / "a.csv", late_rise=0.03), *arguments))
     assert skewed["slow_direct_difference_ps"] == pytest.approx(30.0, abs=0.01)
     assert skewed["slow_direct_spur_dbc"] > -60
-    assert skewed.get("slow_retimed_spur_dbc", -400.0) < -120
-    assert skewed["slow_retimed_difference_ps"] == 0
+    assert skewed.get("slow_built_spur_dbc", -400.0) < -120
+    assert skewed["slow_built_difference_ps"] == 0
+    assert skewed["slow_built_even_end_ps"] == pytest.approx(100.0, abs=0.01)
 
 
 def test_unreadable_parameters_fail(tmp_path, helpers):

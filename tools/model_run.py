@@ -31,6 +31,7 @@ class ModelParameters:
     OVERLAP: float = 0.0
     OVERLAP_AB: float = 0.0
     OVERLAP_BA: float = 0.0
+    EVEN_END: float = 0.0
 
     def check(self):
         for field in fields(self):
@@ -39,7 +40,7 @@ class ModelParameters:
                 raise MeasurementError(f"model parameter {field.name} is not a finite number ({value})")
         if not (self.GM > 0 and self.C_BANK > 0 and self.C_ADC > 0):
             raise MeasurementError("GM, C_BANK and C_ADC must be positive")
-        overlaps = ("OVERLAP", "OVERLAP_AB", "OVERLAP_BA")
+        overlaps = ("OVERLAP", "OVERLAP_AB", "OVERLAP_BA", "EVEN_END")
         negative = [field.name for field in fields(self) if field.name not in overlaps and getattr(self, field.name) < 0]
         if negative:
             raise MeasurementError(f"model parameters below zero: {', '.join(negative)}")

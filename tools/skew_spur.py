@@ -87,7 +87,7 @@ def main():
     for corner in CORNERS:
         parameters = read_parameters(getattr(arguments, corner))
 
-        # Windows timed straight from the routed outputs, as drivers without retiming would
+        # Windows timed straight from the routed integrate outputs, each edge on its own output
         shifts = boundary_shifts(arrivals, corner)
         inner = np.mean([shift for bank, shift in enumerate(shifts) if bank not in (3, 7)])
         direct = replace(parameters, T_SWITCH=LEAD, OVERLAP=parameters.OVERLAP + inner,
@@ -99,15 +99,18 @@ def main():
         emit(f"{corner}_direct_least_overlap_ps", least * 1e12)
         emit(f"{corner}_direct_spur_dbc", spur_dbc(direct, folder / f"{corner}_direct"))
 
-        # Retimed: both group boundaries are the same transition of the two parity flip-flops
-        difference = (parameters.OVERLAP_AB - parameters.OVERLAP_BA) * 1e12
-        emit(f"{corner}_retimed_difference_ps", difference)
+        # As built: every edge follows cmfb_1, so both group boundaries are its rising edge, and
+        # its later or earlier fall only moves the boundaries that end an even window
+        rise, fall = arrivals[(corner, "cmfb_1")]
+        built = replace(parameters, T_SWITCH=LEAD, EVEN_END=fall - rise)
+        emit(f"{corner}_built_even_end_ps", (fall - rise) * 1e12)
+        emit(f"{corner}_built_difference_ps", (built.OVERLAP_AB - built.OVERLAP_BA) * 1e12)
         try:
-            emit(f"{corner}_retimed_spur_dbc", spur_dbc(parameters, folder / f"{corner}_retimed"))
+            emit(f"{corner}_built_spur_dbc", spur_dbc(built, folder / f"{corner}_built"))
         except MeasurementError as error:
             if "cannot take the ratio of 0" not in str(error):
                 raise
-            progress(f"{corner}: the retimed boundaries are identical, so the model gives no spur at all")
+            progress(f"{corner}: the two group boundaries are identical, so the model gives no spur at all")
         emit(f"{corner}_select_margin_ns", select_margin(arrivals, corner) * 1e9)
 
 

@@ -22,8 +22,8 @@ set_input_transition 0.15 [get_ports clk]
 set_input_transition 0.25 [get_ports rst_n]
 
 # Load each phase with the first gates of its switch driver and about 5 fF of wire
-set_load 0.010 [get_ports {integrate[*] share_a share_b cmfb_1 cmfb_2}]
-set_load 0.015 [get_ports {reset_a reset_b}]
+set_load 0.010 [get_ports {integrate[*] share_a share_b cmfb_2}]
+set_load 0.015 [get_ports {reset_a reset_b cmfb_1}]
 set_load 0.007 [get_ports {adc_sample adc_clear}]
 
 # Reset is released by a register on the same clock, so its budget counts from the mean
@@ -33,9 +33,6 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 [get_ports rst_n]
 set_input_delay {*}$outside -min 0.2 [get_ports rst_n]
 
-# Settle every phase at its port within half a period of the clock edge. The drivers
-# register the CMFB phases again, so those must also clear the drivers' clock buffer and
-# the hold time of their flip-flops, 0.3 ns in all.
+# Settle every phase at its port within half a period of the clock edge
 set_output_delay -clock clk -max [expr {$period / 2}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
-set_output_delay -clock clk -min -0.3 [get_ports {cmfb_1 cmfb_2}]

@@ -32,24 +32,17 @@ module sequencer_tb;
 
     always #(CLOCK_PS / 2) clk = ~clk;
 
-    // The drivers register the CMFB phases once more on the same clock, and open window k
-    // where its select meets the phase of its parity
-    logic       cmfb_1_switch, cmfb_2_switch;
+    // The drivers open window k where its select meets cmfb_1, or its inverse for odd windows
     logic [7:0] integrate_switch;
-
-    always_ff @(posedge clk) begin
-        cmfb_1_switch <= cmfb_1;
-        cmfb_2_switch <= cmfb_2;
-    end
 
     always_comb
         for (int bank = 0; bank < 8; bank++)
-            integrate_switch[bank] = integrate[bank] && (bank % 2 ? cmfb_2_switch : cmfb_1_switch);
+            integrate_switch[bank] = integrate[bank] && (bank % 2 ? !cmfb_1 : cmfb_1);
 
     // Pack the phases at the switches, and the sequencer's own outputs, in the order of the
     // d_cosim vector
     function automatic logic [15:0] outputs();
-        return {cmfb_2_switch, cmfb_1_switch, adc_clear, adc_sample, reset_b, reset_a,
+        return {cmfb_2, cmfb_1, adc_clear, adc_sample, reset_b, reset_a,
                 share_b, share_a, integrate_switch};
     endfunction
 
@@ -151,10 +144,7 @@ module sequencer_tb;
         #(CLOCK_PS / 8);
         rst_n = 1'b0;
         #1;
-        check("reset in mid-frame", RESET_STATE, 1'b0);
-        @(posedge clk);
-        #(CLOCK_PS / 4);
-        check("reset in mid-frame, next clock", RESET_STATE);
+        check("reset in mid-frame", RESET_STATE);
         @(negedge clk);
         rst_n = 1'b1;
         @(posedge clk);
