@@ -112,18 +112,16 @@ stands in ``signoff/pending``.
        group's charge, a -48 dBc spur, and the d_cosim runs cannot see it.
      - High
      - The sequencer's integrate outputs only select a window, and change two
-       clocks away from its edges. The drivers take every window edge from two
-       identical flip-flops on one clock net, which register the CMFB phases
-       that the sequencer issues a clock early; each integrate line is the
-       NAND of its select and its phase, so both group boundaries are the same
-       transition of the same two flip-flops. Retiming all ten phases with
-       flip-flops doubled the chain's time (see the design failures).
+       clocks away from its edges. Every window edge comes from its cmfb_1
+       output, even windows from the rising edge and odd windows from the
+       falling one, so both group boundaries are the same edge of the same net
+       and no skew between outputs reaches them. Retiming flip-flops in the
+       drivers cost a third more simulation time (see the design failures).
      - ``make model-records`` takes the routed sequencer's arrivals at the
-       slow and fast Liberty corners (flow bench) into the model: windows
-       timed straight from the outputs would give -56 and -34 dBc, the
-       retimed windows give under -76 dBc (``doc/model.rst``). The sequencer
-       testbench checks that every select holds through the clock on each
-       side of both edges of its window.
+       slow and fast Liberty corners (flow bench) into the model, as built and
+       with the windows timed straight from the integrate outputs
+       (``doc/model.rst``). The sequencer testbench checks that every select
+       holds through the clock on each side of both edges of its window.
    * - C2
      - A switched-capacitor gate bias samples the gm gate, so a tone at the
        switching rate aliases to DC ahead of the sinc and fills a null.

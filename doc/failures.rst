@@ -342,41 +342,51 @@ the first frame. Every run now meets the 1 mV condition, the worst first sample
 Routed sequencer skew at the group boundaries
 ---------------------------------------------
 
-The first routed sequencer (``make sequencer-flow``, before the drivers took
-the window edges from their own flip-flops) reset ``integrate[0]`` through a
-set-type flip-flop, whose output rose 426 ps after the others at the slow
-Liberty corner and 70 ps after them at the fast one. Had the drivers taken the
-windows straight from those outputs, the overlaps at the two group boundaries
-would have differed by 588 ps at slow, with an 85 ps gap where window 7 hands
-over to window 0, and by 108 ps at fast. The model turns these into interleave
-spurs of -56 and -34 dBc (``tools/skew_spur.py`` with the model parameters of
-ss_cold and ff_hot). Even equal flip-flops leave 10 to 30 ps between outputs,
-and at ff_hot 10 ps is a -55 dBc spur. The sequencer's integrate outputs now
-only select a window, two clocks ahead of its edges, and every edge comes from
-the two CMFB phase flip-flops in the drivers.
+The first routed sequencer (``make sequencer-flow``) reset ``integrate[0]``
+through a set-type flip-flop, whose output rose 426 ps after the others at the
+slow Liberty corner and 70 ps after them at the fast one. With the windows taken
+straight from those outputs, as the drivers then did, the overlaps at the two
+group boundaries would differ by 587 ps at slow, with a gap of 157 ps between
+window 7 and window 0, and by 108 ps at fast. The model turns these into
+interleave spurs of -65 and -34 dBc (``tools/skew_spur.py`` with the model
+parameters of ss_cold and ff_hot). Even equal flip-flops leave 10 to 30 ps
+between outputs, and at ff_hot 10 ps is a -55 dBc spur. The sequencer's
+integrate outputs now only select a window, two clocks away from its edges,
+and every window edge comes from its cmfb_1 output, even windows from its
+rising edge and odd windows from its falling edge. Both group boundaries are
+then the same edge of the same net.
 
-Ten retiming flip-flops doubled the chain's time
-------------------------------------------------
+Retiming flip-flops cost a third more simulation time
+-----------------------------------------------------
 
 Retiming all eight integrate phases and both CMFB phases with dfxtp_1
 flip-flops in the drivers took the model bench at tt from 2.7 to 5.7 CPU
-minutes, most of it in the bench's 1 MHz chain transient. Clocking them only
-at window edges through a dlclkp_1 did not help (6.3 CPU minutes). A 0.4 us
-chain transient showed why: its matrix load grew from 25 to 48 s and its time
-points from 5,330 to 6,819, so the cost lies in the devices themselves, not in
-their clock. The drivers now hold two flip-flops, for the even and odd window
-phases, and each integrate line is one NAND of its select and its phase; the
-model bench at tt takes 3.2 CPU minutes.
+minutes, most of it in its 1 MHz chain transient, and clocking them only at
+window edges through a dlclkp_1 did not help (6.3 CPU minutes). Two flip-flops
+for the even and odd phases still made a 0.4 us chain transient take 49.3 s
+against 36.4 s without them, and a set-reset latch flipped by a pulse at each
+clock edge 45.5 s. The flip-flops and the pulse switch at every clock, and their
+fast internal edges add time points and Newton iterations (6,277 and 6,445 time
+points against 5,469). The CI run of commit bb0d122, with the two flip-flops,
+took 211 CPU minutes against the 160 that two cores can spend in CI's two
+hours. No element in the drivers is clocked now: both group boundaries are the
+rising edge of cmfb_1 (see above).
 
-Window overlap too short with shared phases
--------------------------------------------
+Window overlap with one phase net
+---------------------------------
 
 With the window edges taken from the two phase flip-flops, one buf_1 in each
-phase's delay gave overlaps of only 38 to 62 ps at ff_hot and 65 to 88 ps at
-tt, because the flip-flop's output rises later than it falls. Two buffers gave
-80 to 105 ps at ff_hot. Three buf_1 give 121 to 145 ps at ff_hot, 171 to
-196 ps at tt and 263 to 309 ps at ss_cold (``benches/drivers_timing.sp``),
-inside the 100 to 400 ps budget.
+phase's delay gave overlaps of only 38 to 62 ps at ff_hot, because the
+flip-flop's output rises later than it falls, and three buf_1 were needed.
+Taking both phases from cmfb_1, with an inv_1 for the odd one, made the overlap
+alternate from one boundary to the next by twice the inverter's delay: 82 to
+204 ps at ff_hot and 233 to 464 ps at ss_cold, a ratio that no buffer count
+fits into 100 to 400 ps. Both phases now come from an xor2_1 each, one with its
+second input at vss and one at vdd, which narrows the alternation, and four
+buf_1 give 125 to 176 ps at ff_hot, 170 to 235 ps at tt and 221 to 364 ps at
+ss_cold (``benches/drivers_timing.sp``). Even and odd windows then differ in
+length by 53 to 196 ps, which moves no charge between the groups, since each
+group holds two windows of each kind between two rising edges of cmfb_1.
 
 Model null floor from the AC coupling
 -------------------------------------

@@ -22,10 +22,11 @@ Each bank that is on hangs on the output through the integrate switch
 ``R_SWITCH``. With one bank on, the output and the bank are solved exactly, so
 the output runs ahead of the bank by the signal current times ``R_SWITCH``.
 While two banks are on, in an overlap, they trade charge through their switches
-(backward Euler in 2 ps steps). The windows follow the sequencer: the drivers
-register its CMFB phases, a window opens ``T_SWITCH`` after its edge and closes
+(backward Euler in 2 ps steps). The windows follow the sequencer as the
+drivers make them, from its selects and cmfb_1: a window opens ``T_SWITCH`` after its edge and closes
 later by the overlap of its boundary, ``OVERLAP`` inside a group and
-``OVERLAP_AB`` and ``OVERLAP_BA`` at the two group boundaries. At every
+``OVERLAP_AB`` and ``OVERLAP_BA`` at the two group boundaries, and the
+boundaries on the fall of cmfb_1 come ``EVEN_END`` later than those on its rise. At every
 integrate edge the CMFB set on the output leaves with its charge and the other
 set joins at the reference. A group's four banks, the share bus ``C_BUS`` and,
 while ``adc_sample`` is high, the ADC capacitor ``C_ADC`` share their charge;
@@ -68,15 +69,15 @@ RESET_RESIDUE, CLEAR_RESIDUE   memory of the resets and the ADC clear in
                                the bench's own 1 MHz transient
 =============================  ==========================================
 
-These figures come from ``make model-records`` on commit 59ba148 (extracted
-core, cmfb, bias and drivers as schematics):
+These figures come from ``make model-records`` on the circuits of commit
+497cdbe (extracted core, cmfb, bias and drivers as schematics):
 
 ======================  =========  =========  =========
 figure                  tt         ss_cold    ff_hot
 ======================  =========  =========  =========
-gain, model             16.511 dB  17.077 dB  16.344 dB
-gain, transistors       16.432 dB  16.917 dB  16.283 dB
-gain_error_db           0.079 dB   0.160 dB   0.062 dB
+gain, model             16.509 dB  17.077 dB  16.342 dB
+gain, transistors       16.433 dB  16.918 dB  16.283 dB
+gain_error_db           0.076 dB   0.160 dB   0.058 dB
 GM                      0.628 mS   0.744 mS   0.548 mS
 F_HIGHPASS              23.6 kHz   19.8 kHz   28.9 kHz
 R_OUT                   1346 Mohm  1206 Mohm  317 Mohm
@@ -86,8 +87,9 @@ C_REFRESH               18.7 fF    19.5 fF    17.0 fF
 C_BUS                   156.0 fF   160.0 fF   151.4 fF
 C_ADC                   1032 fF    1142 fF    917 fF
 R_SWITCH                459 ohm    3017 ohm   295 ohm
-OVERLAP_AB, OVERLAP_BA  182.3 ps   291.0,     133.4 ps
-                                   291.9 ps
+OVERLAP                 208.4 ps   304.4 ps   154.9 ps
+OVERLAP_AB, OVERLAP_BA  185.1 ps   238.6 ps   136.7,
+                                              136.4 ps
 ======================  =========  =========  =========
 
 The model reads 0.06 to 0.16 dB above the transistors, inside the 0.3 dB of
@@ -106,10 +108,11 @@ The passband reads 16.56, 16.65, 16.51 and 15.94 dB at 0.1, 0.5, 1 and 2 MHz,
 against 16.71 dB at DC, and falls below the ideal |sinc(4 f T)| by 0.05 dB at
 1 MHz and 0.6 dB at 4 MHz, because the gm output and the share bus carry part
 of one window's charge into the next. The multiples of 10 MHz that are not
-multiples of 40 MHz, which the sum of four windows nulls, lie 109 to 118 dB
-down. The true sinc nulls at 40, 80, 120, 160 and 200 MHz all read 71.0 to
-71.2 dB at the worst phase, where the chain bench on the transistors reads
-69.9 dB at tt (``signoff sim`` chain, commit 59ba148).
+multiples of 40 MHz, which the sum of four windows nulls, lie 94 to 127 dB
+down. The true sinc nulls at 40, 80, 120, 160 and 200 MHz all read 71.2 to
+71.3 dB at the worst phase, where the chain bench on the transistors reads
+69.9 dB at tt (``signoff sim`` chain, commit 59ba148, with the drivers of that
+commit).
 
 Null depth against the output resistance
 ----------------------------------------
@@ -121,15 +124,15 @@ R_OUT       model         model without   1 / (2 pi 40 MHz R C)
                           refresh
 ==========  ============  ==============  ===========================
 1 Mohm      54.7 dB       54.6 dB         54.1 dB
-10 Mohm     69.6 dB       74.3 dB         74.1 dB
-100 Mohm    71.1 dB       92.9 dB         94.1 dB
-1 Gohm      71.1 dB       104.8 dB        114.1 dB
-10 Gohm     71.1 dB       107.7 dB        134.1 dB
+10 Mohm     69.7 dB       74.3 dB         74.1 dB
+100 Mohm    71.3 dB       92.9 dB         94.1 dB
+1 Gohm      71.3 dB       104.7 dB        114.1 dB
+10 Gohm     71.3 dB       107.6 dB        134.1 dB
 ==========  ============  ==============  ===========================
 
 Below about 30 Mohm the leak sets the null as the formula says. At the design's
 1.35 Gohm the null is set by the CMFB set that leaves each window with the
-output's drop across the integrate switch (``doc/null_depth.rst``), 71.1 dB
+output's drop across the integrate switch (``doc/null_depth.rst``), 71.3 dB
 against 105 dB without it.
 
 Sequencer skew (case C1)
@@ -138,26 +141,29 @@ Sequencer skew (case C1)
 ``make model-records`` finally takes the routed sequencer's arrivals at the
 slow and fast Liberty corners (flow bench, ``build/flow/sequencer/
 integrate_arrivals.csv``) into the model with the parameters of ss_cold and
-ff_hot (``tools/skew_spur.py``):
+ff_hot (``tools/skew_spur.py``). As built, every window edge follows cmfb_1,
+so both group boundaries are its rising edge, and the arrival of its fall
+against its rise only moves the boundaries that end an even window
+(``EVEN_END``). For comparison the tool also times each window straight from
+its own integrate output, as the drivers did before.
 
 ==========================================  ===========  ===========
 figure                                      slow         fast
 ==========================================  ===========  ===========
-boundary overlaps differ, windows timed by  586.6 ps     108.4 ps
-the integrate outputs
-least overlap, same                         -156.8 ps    56.8 ps
+cmfb_1 fall less rise (EVEN_END)            -541.8 ps    -84.5 ps
+group boundary overlaps differ, as built    0.0 ps       0.3 ps
+interleave spur, as built                   -101.5 dBc   -86.2 dBc
+boundary overlaps differ, each window on    581.3 ps     106.7 ps
+its own output
+least overlap, same                         -190.0 ps    65.3 ps
                                             (a gap)
-interleave spur, same                       -65.4 dBc    -33.7 dBc
-boundary overlaps differ, retimed           -0.9 ps      0.0 ps
-interleave spur, retimed                    -100.8 dBc   -104.2 dBc
-least time from a select edge to its        10.46 ns     11.90 ns
+interleave spur, same                       -65.8 dBc    -33.8 dBc
+least time from a select edge to its        10.48 ns     11.91 ns
 window's next phase edge
 ==========================================  ===========  ===========
 
-Timed straight from the sequencer's outputs, the windows would leave a
--34 dBc spur at fast and a gap between window 7 and window 0 at slow. The
-drivers therefore take every window edge from their two phase flip-flops, and
-the sequencer's integrate outputs only select a window, two clocks away from
-its edges. The retimed overlaps are those of ``benches/drivers_timing.sp``,
-and the spur that is left comes from the integrate lines of the layout, which
-the mismatch bench measures on the extracted core.
+Timed from each integrate output, the windows would leave a -34 dBc spur at
+fast and a gap between window 7 and window 0 at slow. As built, the spur from
+the routed sequencer stays below -86 dBc, and what is left comes from the
+integrate lines of the layout, which the mismatch bench measures on the
+extracted core.

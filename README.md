@@ -32,8 +32,8 @@ deep.
 | core | `spice/core.spice`, `layout/core.tcl` | gm, four boost amplifiers and bank_array, drawn as one layout; each boost loop closes above the core |
 | cmfb | `spice/cmfb.spice` | two ping-pong sets of 10 fF refresh capacitors, one of which always senses the gm outputs |
 | bias | `spice/bias.spice` | iref mirrors, gm and current-source replicas, boost references |
-| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: two flip-flops that register the CMFB phases and give every window edge, one NAND of select and phase per window with a three-buffer overlap, inv_4 line drivers, CMFB break-before-make, clock input buffer |
-| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim and placed and routed on sky130hd with OpenROAD-flow-scripts (`make sequencer-flow`); its integrate outputs only select a window, two clocks away from its edges, and its CMFB phases lead by a clock for the drivers' flip-flops; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
+| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: the even and odd window phases from the sequencer's cmfb_1 (one xor2_1 each), one NAND of select and phase per window with a four-buffer overlap, inv_4 line drivers, CMFB break-before-make, clock input buffer |
+| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim and placed and routed on sky130hd with OpenROAD-flow-scripts (`make sequencer-flow`); its integrate outputs only select a window, two clocks away from its edges, and every window edge follows cmfb_1, so both group boundaries are its rising edge; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
 | aitsinc | `spice/aitsinc.spice` | the top, included by the testbenches |
 | model | `model/aitsinc_model.sv` | real-number SystemVerilog model of the whole sampler for Icarus, with parameters measured by the model bench (`doc/model.rst`) |
 
@@ -174,7 +174,7 @@ the cmfb and startup benches included (`doc/crossed.rst`).
 | power | deck, `benches/power.sp` | two whole frames with the synthesised sequencer at transistor level | 5.6 min (schematic core) |
 | noise | deck, `benches/noise.sp` | .noise with bank 0 integrating and noiseless 1 kohm loads, and a table of the largest contributions | 3 s |
 | rout | deck, `benches/rout.sp` | gm output resistance with every bank switch open | 4 s |
-| drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | 30 s |
+| drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | 23 s |
 | known_answer | command, `benches/known_answer.py` | the null records with and without a known leak, and again with a coarse step (`make known-answer`) | 22 min (schematic core) |
 | reset | deck, `benches/reset.sp` | tone-free run from the release of reset, for every mismatch sample (`make reset`) | about 2 min per sample, estimated from the chain |
 | sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | 2 s |
