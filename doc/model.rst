@@ -167,3 +167,18 @@ fast and a gap between window 7 and window 0 at slow. As built, the spur from
 the routed sequencer stays below -86 dBc, and what is left comes from the
 integrate lines of the layout, which the mismatch bench measures on the
 extracted core.
+
+Planted gm fault
+----------------
+
+``tests/faults/cascode_references_swapped.patch`` swaps the two cascode
+references between the boost amplifiers in the schematic and the layout, so
+each amplifier drives its cascode gate to a rail and both cascodes of each
+half leave saturation. The model bench on a patched and rebuilt copy at tt
+reads the model's leak falling from 1346 to 0.22 Mohm (a leak time constant
+of 0.44 us instead of 2.7 ms), while ``model_gain`` stays met at 0.18 dB,
+since the model follows the leak. The shortest row that the leak fails is
+``null_depth_tt``: the chain reads 40.8 dB against 56 dB, and sign-off
+counts the fault as caught. The boost bench gives no figure with the fault,
+because the amplifiers sit at the rails and their loop gain is far below one,
+and the cmfb and startup rows stay met.

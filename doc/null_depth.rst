@@ -1,11 +1,13 @@
 Null depth at ss_cold
 =====================
 
-The first null is deepest at ff_hot and shallowest at ss_cold. On the extracted
-core the CI sign-off run on commit e39e16c reads 68.8, 58.6 and 69.7 dB (two
-phases) at tt, ss_cold and ff_hot, and 68.3, 56.3 and 69.3 dB at the worst
-phase (the run before the sequencer's reset change read 58.5 and 69.8 dB). The 50 dB
-row is met everywhere, and the 60 dB stretch row is missed at ss_cold.
+The first null is shallowest at ss_cold. On the extracted core the CI sign-off
+run on commit f7cd1a5 reads 70.6, 59.0 and 70.8 dB (two phases) at tt, ss_cold
+and ff_hot, and 70.2, 56.8 and 70.6 dB at the worst phase (the run on e39e16c,
+before the window edges came from one sequencer output, read 68.8, 58.6 and
+69.7 dB). The 50 dB row is met everywhere, and the 60 dB stretch row is missed
+at ss_cold. The real-number model at tt gives 71.3 dB at the worst phase for
+the same mechanism (``doc/model.rst``).
 
 Cause
 -----

@@ -668,8 +668,8 @@ def write_datasheet(path, runs, records, options, plots):
     lines += model_section(records, records["folder"], options.records_run, relative)
     lines += ["## Layout", "",
               paragraph("The core (gm, the four boost amplifiers and the bank array) is drawn by layout/core.tcl, and "
-                        "`make layout-png` draws this picture from its GDS. The cmfb, bias, drivers and sequencer are "
-                        "not drawn."), "",
+                        "`make layout-png` draws this picture from its GDS. The cmfb, bias and drivers are not "
+                        "drawn, and the sequencer is placed and routed on sky130hd by `make sequencer-flow`."), "",
               f"![core layout]({os.path.relpath(options.layout_png, path.parent)})", "",
               "## Sources", "", markdown_table(["figures", "made by", "run", "verdict"], sources), ""]
 

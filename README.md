@@ -68,62 +68,70 @@ not interleaved.
 ## Results
 
 The extracted columns are from `signoff run signoff/aitsinc.toml` in a run of
-`.ci/run` on a clean clone of commit e39e16c, in which every row simulates the
+`.ci/run` on a clean clone of commit f7cd1a5, in which every row simulates the
 extracted core with the other blocks as schematics. The schematic columns are
 from `signoff sim signoff/aitsinc.toml BENCH --corner tt,ss_cold,ff_hot
---schematic` runs made before the sequencer's reset change, which alters only
-the first frame after release, before any sample that counts; their netlists
-hold the circuits of commit d153a52. The schematic startup figures at tt and
-ss_cold come from the 1.15 us record of that time, and the one at ff_hot from
-the 1.65 us record now in `benches/startup.sp`. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+--schematic` runs on the circuits of commit d153a52, whose drivers took each
+window's edges from its own sequencer output and whose sequencer left the share
+bus open in reset; they have not been repeated on the present drivers. The
+schematic startup figures at tt and ss_cold come from the 1.15 us record of
+that time, and the one at ff_hot from the 1.65 us record now in
+`benches/startup.sp`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 71.0 dB | 69.8 dB | 66.5 dB | chain |
-| null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.6 dB | 69.7 dB | chain |
-| null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 68.3 dB | 56.3 dB | 69.3 dB | chain |
-| null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 68.8 dB | 58.6 dB (missed) | 69.7 dB | chain |
+| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 70.7 dB | 68.0 dB | 65.0 dB | chain |
+| null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 70.6 dB | 59.0 dB | 70.8 dB | chain |
+| null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 70.2 dB | 56.8 dB | 70.6 dB | chain |
+| null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 70.6 dB | 59.0 dB (missed) | 70.8 dB | chain |
 | gain, input to output at 1 MHz (no row) | | 16.6 dB | 17.1 dB | 16.5 dB | 16.4 dB | 16.9 dB | 16.3 dB | chain |
-| interleave_spur, worst of 12 mismatch samples | -50 dBc | not run | | | -64.2 dBc | | | mismatch |
-| offset, input referred, worst of 12 samples | 5 mV | not run | | | 1.48 mV | | | mismatch |
+| interleave_spur, worst of 12 mismatch samples | -50 dBc | not run | | | -57.1 dBc | | | mismatch |
+| offset, input referred, worst of 12 samples | 5 mV | not run | | | 2.34 mV | | | mismatch |
 | boost_ncas_p/m: phase margin | 55 deg | 78.5 deg | 79.8 deg | 78.1 deg | 75.5 deg | 77.1 deg | 75.3 deg | boost |
 | boost_pcas_p/m: phase margin | 55 deg | 71.1 deg | 71.3 deg | 70.6 deg | 66.6 deg | 66.8 deg | 66.0 deg | boost |
 | cmfb_stability: overshoot after a common-mode step | 15% | 0% | 0% | 0% | 0% | 0% | 0% | cmfb |
 | startup: supply ramp end to common mode within 20 mV | 3 us | 0.006 us | 0.156 us | 0.531 us | 0.106 us | 0.156 us | 0.531 us | startup |
-| power, sequencer and drivers included | 2 mW | 0.664 mW | | | 0.681 mW | | | power |
+| power, sequencer and drivers included | 2 mW | 0.664 mW | | | 0.691 mW | | | power |
 | noise at 1 MHz (stretch, an estimate from .noise) | 10 nV/rtHz | 17.2 nV/rtHz (missed) | | | 17.4 nV/rtHz (missed) | | | noise |
+| model_gain: model's 1 MHz gain less the transistors' | 0.3 dB | | | | 0.076 dB | 0.160 dB | 0.059 dB | model |
 | sequencer_bench, sequencer_reset | 0 | | | | 0 failures, 0 unknown outputs | | | sequencer |
-| model_gain, sequencer_setup, sequencer_hold, sequencer_route | | not built yet | | | | | | |
+| sequencer_setup, sequencer_hold: worst slack, slow and fast Liberty, 5% derate | 0 ns | | | | 0.865 ns, 0.251 ns | | | flow |
+| sequencer_route: route and antenna violations | 0 | | | | 0 | | | flow |
 | core_boost_margin (core configuration): worst of the four loops | 55 deg | | | | 66.6 deg | 66.8 deg | 66.0 deg | boost, `signoff/core.toml` |
 
 The null depth passed the numerical-floor check at every corner: the worse
 phase, rerun with a tenth of the tolerance and half the time step, agreed
 within 1 dB. Margins are quoted on the worst-phase figure, which can read up
-to 3 dB below the locked two-phase one. The extracted core loses 7 to 10 dB of
-null depth against the schematic at tt and ff_hot and 3 dB at ss_cold, where
-the worst phase reads 56.3 dB against the 50 dB limit. The interleave spur
-and offset rows run 12 fixed-seed mismatch samples at tt only. Three CI runs of
-the circuits before the sequencer's reset change gave SINAD from 69.5 to
-69.9 dB at ss_cold and from 66.2 to 66.7 dB at ff_hot and an interleave spur
-from -64.2 to -64.0 dBc, and every other row repeated within 0.05 of its unit;
-every row of the run on e39e16c lies inside those spreads.
+to 3 dB below the locked two-phase one; at ss_cold it reads 56.8 dB against
+the 50 dB limit. The interleave spur and offset rows run 12 fixed-seed
+mismatch samples at tt only. Their worst figures moved from -64.2 dBc and
+1.48 mV in the run on e39e16c to -57.1 dBc and 2.34 mV. The offsets of the same
+sample numbers changed entirely although the gm did not, so the drivers' new
+devices changed the draws of the whole netlist, and the twelve samples are a
+different set; the cause of the worse spur has not been isolated beyond that.
+The sequencer rows come from the flow bench on the routed sequencer of `make
+sequencer-flow` in the same run. The planted faults of boost_n, the sequencer
+and the gm are caught by the rows named in `signoff/aitsinc.toml`; the CMFB
+fault is not, and stands in `signoff/pending`.
 
-Block figures that feed no row, from the same runs:
+Block figures that feed no row, from the same run:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| memory of the bank resets (share of the held value left) | 0.0042% | 0.0086% | 0.0040% | chain |
-| memory of the ADC model's clear | 0.00001% | 0.0056% | 0.00014% | chain |
-| interleave spur without mismatch | -86.0 dBc | -107.9 dBc | -82.4 dBc | chain |
-| CMFB decay a window | 0.923 | 0.919 | 0.938 | cmfb |
-| CMFB refresh charge a window, share of a bank's charge | 0.69% | 0.80% | 0.62% | cmfb |
-| gm gate error at the release of reset | -0.03 mV | 0.13 mV | 0.58 mV | startup |
-| supply current after start-up | 0.307 mA | 0.300 mA | 0.313 mA | startup |
+| memory of the bank resets (share of the held value left) | 0.0042% | 0.0085% | 0.0040% | chain |
+| memory of the ADC model's clear | 0.00001% | 0.0057% | 0.00014% | chain |
+| interleave spur without mismatch | -97.3 dBc | -93.0 dBc | -78.5 dBc | chain |
+| CMFB decay a window | 0.921 | 0.915 | 0.934 | cmfb |
+| CMFB refresh charge a window, share of a bank's charge | 0.69% | 0.81% | 0.66% | cmfb |
+| gm gate error at the release of reset | -0.03 mV | -0.32 mV | 0.58 mV | startup |
+| supply current after start-up | 0.310 mA | 0.302 mA | 0.317 mA | startup |
 
 The noise table is in `doc/noise.rst`, the cause of the shallow null at ss_cold
 and three attempts at the stretch row in `doc/null_depth.rst`, the crossed corners in
 `doc/crossed.rst`, the known-answer and reset runs in `doc/records.rst`, the
+model and its records in `doc/model.rst`, the generated datasheet in
+`doc/datasheet.md`, the
 review cases in `doc/design_review.rst` and the design failures in
 `doc/failures.rst`. Rows and parts that are not met or not built yet are
 listed in `signoff/pending`.
@@ -200,11 +208,15 @@ The CPU times above are user times from `/usr/bin/time` on single `signoff sim`
 runs with the drawn core extracted unless the table says otherwise, measured
 while other runs shared the machine, so they read high. The whole `.ci/run` on
 8 cores, with the extracted core, both configurations and their planted faults,
-took 116 to 127 CPU minutes and 23 to 29 minutes of wall time over three runs,
-with other simulations running beside the first two, and 120 CPU minutes (user
-and system) and 23 minutes on commit e39e16c with nothing beside it. That is
-under the 160 CPU minutes that a machine of 2 cores can spend inside CI's 120
-minutes.
+took 120 CPU minutes (user and system) and 23 minutes on commit e39e16c, and
+174 CPU minutes and 33 minutes on commit f7cd1a5, each with nothing beside it.
+The second run adds the model bench (about 3.5 CPU minutes a corner), the
+planted gm fault, which runs the chain at tt, and the sequencer's flow in
+every build, and the drivers' window logic makes a chain transient about 17%
+longer (40.9 against 35.0 CPU seconds for the first 0.4 us). That is 14 CPU
+minutes over the 160 that the design review set, so that a machine of 2 cores
+stays inside CI's 120 minutes; such a machine needs about 87 minutes for the
+simulations alone, and has not been tried.
 
 Every tone starts at its peak at 240 ns and is zero in the operating point.
 Reset is released at 203 ns and the first frame starts on the next rising clock
