@@ -360,11 +360,12 @@ Retiming flip-flops cost a third more simulation time
 -----------------------------------------------------
 
 Retiming all eight integrate phases and both CMFB phases with dfxtp_1
-flip-flops in the drivers took the model bench at tt from 2.7 to 5.7 CPU
-minutes, most of it in its 1 MHz chain transient, and clocking them only at
+flip-flops in the drivers took the model bench at tt (``signoff sim`` on
+scratch driver netlists) from 2.7 to 5.7 CPU minutes, most of it in its 1 MHz chain transient, and clocking them only at
 window edges through a dlclkp_1 did not help (6.3 CPU minutes). Two flip-flops
-for the even and odd phases still made a 0.4 us chain transient take 49.3 s
-against 36.4 s without them, and a set-reset latch flipped by a pulse at each
+for the even and odd phases still made a 0.4 us chain transient at tt take
+49.3 s against 36.4 s without them (the chain deck of the CI run on bb0d122,
+rerun by hand outside the tree with its drivers edited), and a set-reset latch flipped by a pulse at each
 clock edge 45.5 s. The flip-flops and the pulse switch at every clock, and their
 fast internal edges add time points and Newton iterations (6,277 and 6,445 time
 points against 5,469). The CI run of commit bb0d122, with the two flip-flops,
@@ -384,7 +385,8 @@ alternate from one boundary to the next by twice the inverter's delay: 82 to
 fits into 100 to 400 ps. Both phases now come from an xor2_1 each, one with its
 second input at vss and one at vdd, which narrows the alternation, and four
 buf_1 give 125 to 176 ps at ff_hot, 170 to 235 ps at tt and 221 to 364 ps at
-ss_cold (``benches/drivers_timing.sp``). Even and odd windows then differ in
+ss_cold (``benches/drivers_timing.sp`` on the drivers of commit 497cdbe; the
+earlier figures come from the same bench on the scratch drivers named). Even and odd windows then differ in
 length by 53 to 196 ps, which moves no charge between the groups, since each
 group holds two windows of each kind between two rising edges of cmfb_1.
 

@@ -93,8 +93,8 @@ OVERLAP_AB, OVERLAP_BA  185.1 ps   238.6 ps   136.7,
 ======================  =========  =========  =========
 
 The model reads 0.06 to 0.16 dB above the transistors, inside the 0.3 dB of
-``model_gain``. The model bench takes about 3.2 CPU minutes a corner, most of
-it in the 1.47 us chain transient.
+``model_gain``. The model bench took 3.2 CPU minutes at tt (``signoff sim``
+on the same circuits), most of it in the 1.47 us chain transient.
 
 Frequency response and nulls
 ----------------------------
@@ -111,8 +111,7 @@ of one window's charge into the next. The multiples of 10 MHz that are not
 multiples of 40 MHz, which the sum of four windows nulls, lie 94 to 127 dB
 down. The true sinc nulls at 40, 80, 120, 160 and 200 MHz all read 71.2 to
 71.3 dB at the worst phase, where the chain bench on the transistors reads
-69.9 dB at tt (``signoff sim`` chain, commit 59ba148, with the drivers of that
-commit).
+70.2 dB at tt (CI run of ``.ci/run`` on commit f7cd1a5, extracted core).
 
 Null depth against the output resistance
 ----------------------------------------

@@ -38,7 +38,7 @@ def test_missing_duplicate_or_garbled_figures_fail():
         figures(PARTS_LOG.replace("r_switch_ohm = 458.6\n", ""), PARTS, "model_parts")
     with pytest.raises(MeasurementError, match="twice"):
         figures(TIMING_LOG + "overlap_ab_ps = 200\n", TIMING, "drivers_timing")
-    with pytest.raises(MeasurementError, match="no number"):
+    with pytest.raises(MeasurementError, match="not a number"):
         figures("rout_100k_mohm = 13x6\n", ROUT, "rout")
     with pytest.raises(MeasurementError, match="not finite"):
         figures("rout_100k_mohm = nan\n", ROUT, "rout")

@@ -2,13 +2,12 @@
 
 import argparse
 import csv
-import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
-from measure import MeasurementError, emit, progress, run
+from measure import MeasurementError, emit, finite_number, progress, run
 
 CORNERS = ("slow", "fast")
 OUTPUTS = [f"integrate[{bit}]" for bit in range(8)] + ["cmfb_1", "cmfb_2"]
@@ -25,16 +24,6 @@ def read_text(path, what):
         return Path(path).read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read the {what} {path}: {error.strerror}; run make sequencer-flow") from None
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{what} is not finite: {text!r}")
-    return value
 
 
 def liberty_files(config):
@@ -78,9 +67,9 @@ def read_corner(text, corner):
         if words[0] == "corner" and len(words) == 2:
             figures["corner"] = words[1]
         elif words[0] in ("setup_slack_ns", "hold_slack_ns", "antenna_violations") and len(words) == 2:
-            figures[words[0]] = number(words[1], f"{words[0]} ({where})")
+            figures[words[0]] = finite_number(words[1], f"{words[0]} ({where})")
         elif words[0] == "arrival" and len(words) == 4 and words[1] in OUTPUTS and words[2] in EDGES:
-            arrivals[(words[1], words[2])] = number(words[3], f"arrival ({where})")
+            arrivals[(words[1], words[2])] = finite_number(words[3], f"arrival ({where})")
         else:
             raise MeasurementError(f"{where} is not understood: {line!r}")
 

@@ -24,6 +24,17 @@ def run_folder():
     return path
 
 
+def finite_number(text, what):
+    """A finite float from text, or a MeasurementError naming what it was."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{what} is not finite: {text!r}")
+    return value
+
+
 def emit(name, value):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not a finite number ({value})")

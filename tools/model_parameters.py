@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, finite_number
 from model_run import ModelParameters
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -25,13 +25,7 @@ def figures(text, names, source):
         name, value = match.groups()
         if name in found:
             raise MeasurementError(f"{source} prints {name} twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasurementError(f"{source}: {name} = {value} is no number") from None
-        if not math.isfinite(number):
-            raise MeasurementError(f"{source}: {name} is not finite")
-        found[name] = number
+        found[name] = finite_number(value, f"{source}: {name}")
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasurementError(f"{source} does not print {', '.join(missing)}")

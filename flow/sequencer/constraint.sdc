@@ -21,7 +21,8 @@ set_timing_derate -late 1.05 -net_delay
 set_input_transition 0.15 [get_ports clk]
 set_input_transition 0.25 [get_ports rst_n]
 
-# Load each phase with the first gates of its switch driver and about 5 fF of wire
+# Load each phase with the first gates of its switch driver and about 5 fF of wire; cmfb_1
+# drives both window phases, and cmfb_2 is left unused by the drivers
 set_load 0.010 [get_ports {integrate[*] share_a share_b cmfb_2}]
 set_load 0.015 [get_ports {reset_a reset_b cmfb_1}]
 set_load 0.007 [get_ports {adc_sample adc_clear}]

@@ -174,10 +174,10 @@ the cmfb and startup benches included (`doc/crossed.rst`).
 
 | bench | kind | what it runs | CPU time at tt |
 |---|---|---|---|
-| chain | command, `benches/chain.py` | tone-free, 40 MHz at two phases a quarter period apart and 1 MHz side by side, then the worse 40 MHz phase again with a tenth of the tolerance and half the time step | 16 min |
+| chain | command, `benches/chain.py` | tone-free, 40 MHz at two phases a quarter period apart and 1 MHz side by side, then the worse 40 MHz phase again with a tenth of the tolerance and half the time step | 16 min (drivers of e39e16c) |
 | mismatch | deck, `benches/mismatch.sp` | 1 MHz tone, ten output samples, once for each mismatch sample | 3.6 min per sample (schematic core) |
-| cmfb | deck, `benches/cmfb.sp` | 8 uA common-mode step into each gm output with the switched-capacitor loop closed by its real phases | 2.2 min |
-| startup | command, `benches/startup.py` | supply ramp from zero in 200 ns, clocks running, rst_n released 0.4 us after the ramp | 2.8 min |
+| cmfb | deck, `benches/cmfb.sp` | 8 uA common-mode step into each gm output with the switched-capacitor loop closed by its real phases | 2.7 min |
+| startup | command, `benches/startup.py` | supply ramp from zero in 200 ns, clocks running, rst_n released 0.4 us after the ramp | 2.9 min |
 | boost | deck, `benches/boost.sp` | loop gain of the four boost loops by Tian's method, each broken at its pin pair above the core | 7 s |
 | power | deck, `benches/power.sp` | two whole frames with the synthesised sequencer at transistor level | 5.6 min (schematic core) |
 | noise | deck, `benches/noise.sp` | .noise with bank 0 integrating and noiseless 1 kohm loads, and a table of the largest contributions | 3 s |
@@ -206,7 +206,9 @@ are (see the design failures).
 
 The CPU times above are user times from `/usr/bin/time` on single `signoff sim`
 runs with the drawn core extracted unless the table says otherwise, measured
-while other runs shared the machine, so they read high. The whole `.ci/run` on
+while other runs shared the machine, so they read high. The cmfb, startup,
+model and drivers_timing times are from runs on the circuits of commit 497cdbe;
+the others come from earlier drivers, as marked, and were not measured again. The whole `.ci/run` on
 8 cores, with the extracted core, both configurations and their planted faults,
 took 120 CPU minutes (user and system) and 23 minutes on commit e39e16c, and
 174 CPU minutes and 33 minutes on commit f7cd1a5, each with nothing beside it.
