@@ -111,7 +111,9 @@ sample numbers changed entirely although the gm did not, so the drivers' new
 devices changed the draws of the whole netlist, and the twelve samples are a
 different set; the cause of the worse spur has not been isolated beyond that.
 The sequencer rows come from the flow bench on the routed sequencer of `make
-sequencer-flow` in the same run. The planted faults of boost_n, the sequencer
+sequencer-flow` in the same run. A second CI run, on commit 87e386d with the
+same circuits, repeated every row within 0.15 of its unit (SINAD at ff_hot
+65.2 dB, null depth at ff_hot 70.7 dB, worst spur -57.1 dBc). The planted faults of boost_n, the sequencer
 and the gm are caught by the rows named in `signoff/aitsinc.toml`; the CMFB
 fault is not, and stands in `signoff/pending`.
 
@@ -211,11 +213,12 @@ model and drivers_timing times are from runs on the circuits of commit 497cdbe;
 the others come from earlier drivers, as marked, and were not measured again. The whole `.ci/run` on
 8 cores, with the extracted core, both configurations and their planted faults,
 took 120 CPU minutes (user and system) and 23 minutes on commit e39e16c, and
-174 CPU minutes and 33 minutes on commit f7cd1a5, each with nothing beside it.
+174 CPU minutes and 33 minutes on commit f7cd1a5, and 164 CPU minutes and 31
+minutes on commit 87e386d, each with nothing beside it.
 The second run adds the model bench (about 3.5 CPU minutes a corner), the
 planted gm fault, which runs the chain at tt, and the sequencer's flow in
 every build, and the drivers' window logic makes a chain transient about 17%
-longer (40.9 against 35.0 CPU seconds for the first 0.4 us). That is 14 CPU
+longer (40.9 against 35.0 CPU seconds for the first 0.4 us). That is 4 to 14 CPU
 minutes over the 160 that the design review set, so that a machine of 2 cores
 stays inside CI's 120 minutes; such a machine needs about 87 minutes for the
 simulations alone, and has not been tried.
