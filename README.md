@@ -215,7 +215,7 @@ the others come from earlier drivers, as marked, and were not measured again. Th
 took 120 CPU minutes (user and system) and 23 minutes on commit e39e16c, and
 174 CPU minutes and 33 minutes on commit f7cd1a5, and 164 CPU minutes and 31
 minutes on commit 87e386d, each with nothing beside it.
-The second run adds the model bench (about 3.5 CPU minutes a corner), the
+The later runs add the model bench (about 3.5 CPU minutes a corner), the
 planted gm fault, which runs the chain at tt, and the sequencer's flow in
 every build, and the drivers' window logic makes a chain transient about 17%
 longer (40.9 against 35.0 CPU seconds for the first 0.4 us). That is 4 to 14 CPU
