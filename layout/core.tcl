@@ -16,6 +16,15 @@ set BANK_LOWER 12.0
 set CAPS 37.6
 set COLUMN 36.0
 
+# In the bank array the gm outputs leave their m3 track for one on m4 at LIFTED, over a vss band of
+# m3 from BAND_LOW to BAND_HIGH and between two vss guard lines of m4 GUARD away. Every stub that
+# crosses them (share bus, vcm, gates) passes under the band. The guards end the m4 track's
+# fringe field, which Magic otherwise follows for up to 8 um past the band's edge onto the stubs.
+set LIFTED 10.3
+set BAND_LOW 7.0
+set BAND_HIGH 13.6
+set GUARD 2.4
+
 # Tracks of the middle channel: nets of both halves at their own y, nets of one half at +y or -y.
 # In the bank array each share bus (outp, outm) lies between a vss shield at SHIELD, on the side
 # of the switching lines, and vcm, on the side of out_p and out_m. Without the shields the band's
@@ -87,13 +96,16 @@ proc via3 {x y} {
 
 # Track bookkeeping: a track is drawn at the end over the span of the contacts made on it
 proc track_y {net channel side} {
-    global shared sided outer PITCH SHARED0 SIDE0 OUTER0 LOWER
+    global shared sided outer PITCH SHARED0 SIDE0 OUTER0 LOWER LIFTED
     set base [regsub {_[pm]$} $net ""]
     set base [regsub {^(bn|bp)[pm]_} $base ""]
     set base [regsub {^top[0-7]$} [string map {outm outp} $base] top]
     set sign [expr {$side eq "p" ? 1 : -1}]
     if {[regexp {^int[0-7](_b)?$} $net]} {
         return direct
+    }
+    if {$channel eq "lifted"} {
+        return [expr {$sign * $LIFTED}]
     }
     if {$channel eq "middle"} {
         if {[dict exists $shared $net]} {
@@ -124,9 +136,53 @@ proc draw_tracks {} {
         lappend spans $net $y $left $right
         rect m3 $left [expr {$y - 0.17}] $right [expr {$y + 0.17}]
     }
+    dict for {key xs} $::lifted {
+        lassign $key net y
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$y + 0.2}]
+    }
 }
 
-# Vertical m2 from a contact to its net's track
+# The vss band of one half from left to right, cut around each via stack of a lifted track with the
+# 0.4 um that wide m3 needs. The strips above and below the holes keep the band in one piece.
+proc band {side left right} {
+    global BAND_LOW BAND_HIGH
+    set s [expr {$side eq "p" ? 1 : -1}]
+    set bottom [expr {min($s * $BAND_LOW, $s * $BAND_HIGH)}]
+    set top [expr {max($s * $BAND_LOW, $s * $BAND_HIGH)}]
+    set cuts {}
+    foreach {x y} $::holes {
+        if {$y * $s > 0} {
+            lappend cuts [list [expr {$x - 0.7}] [expr {$x + 0.7}] $y]
+        }
+    }
+    set from $left
+    foreach cut [lsort -real -index 0 $cuts] {
+        lassign $cut hole_left hole_right y
+        rect m3 $from $bottom $hole_left $top
+        rect m3 $hole_left $bottom $hole_right [expr {$y - 0.75}]
+        rect m3 $hole_left [expr {$y + 0.75}] $hole_right $top
+        set from $hole_right
+    }
+    rect m3 $from $bottom $right $top
+}
+
+# Guard lines of m4 on both sides of a lifted track, each tied to the band at its ends
+proc guards {side left right} {
+    global LIFTED GUARD
+    set s [expr {$side eq "p" ? 1 : -1}]
+    set left [cut_grid $left]
+    set right [cut_grid $right]
+    foreach offset [list -$GUARD $GUARD] {
+        set y [expr {$s * ($LIFTED + $offset)}]
+        rect m4 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+        via3 $left $y
+        via3 $right $y
+    }
+}
+
+# Vertical m2 from a contact to its net's track; a lifted track is reached through a via2 and via3
+# in a hole of the band
 proc stub {net channel side x y} {
     set to [track_y $net $channel $side]
     if {$to eq "direct"} {
@@ -136,6 +192,14 @@ proc stub {net channel side x y} {
     }
     rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $to
     via2 $x $to
+    if {$channel eq "lifted"} {
+        set x [cut_grid $x]
+        via3 $x $to
+        rect m3 [expr {$x - 0.22}] [expr {$to - 0.3}] [expr {$x + 0.22}] [expr {$to + 0.3}]
+        dict lappend ::lifted "$net $to" $x
+        lappend ::holes $x $to
+        return
+    }
     land $net $x $to
 }
 
@@ -170,7 +234,7 @@ proc pin {name layer x y} {
 # Device cells from the kit's generators, one for each size
 proc devcell {gen params} {
     global made
-    set name [string map {. p " " _} "[regsub {sky130_fd_pr__} $gen {}] $params"]
+    set name [string map {. p " " _ - m + p} "[regsub {sky130_fd_pr__} $gen {}] $params"]
     if {![info exists made($name)]} {
         load $name -silent
         box 0 0 0 0
@@ -193,8 +257,8 @@ proc mos_width {w l nf gap} {
 }
 
 # A transistor of the row of one half. Fingers are joined on m2 (sources on the outer half, drains
-# on the inner half) and the gates on m1. Each terminal leaves on m2 toward its channel: the drain
-# always to the middle one, the others as `sides` says (outer or middle).
+# on the inner half) and the gates on m1. Each terminal leaves on m2 toward its channel as `sides`
+# says: the drain to the middle channel or the lifted track, the others outer or middle.
 proc mos {gen w l nf x side nets sides} {
     global ROW
     set s [expr {$side eq "p" ? 1 : -1}]
@@ -204,13 +268,30 @@ proc mos {gen w l nf x side nets sides} {
     set ring [expr {$pmos ? 0.83 : 0.785}]
     set gate_offset [expr {$pmos ? 0.32 : 0.275}]
     set y [expr {$s * ($ROW + $finger / 2 + $ring)}]
-    place [devcell $gen [list w $finger l $l nf $nf]] $x $y
     lassign $nets source drain gate body
-    lassign $sides source_side gate_side body_side source_columns
+    lassign $sides source_side gate_side body_side source_columns drain_side straps
+    if {$drain_side eq ""} {
+        set drain_side middle
+    }
 
     # Source and drain straps; the source takes the even columns, or the odd ones when asked
     set odd [expr {$source_columns eq "odd"}]
     set quarter [expr {$finger < 1.5 ? 0 : $nf > 1 ? $finger / 4 : $finger / 2 - 0.25}]
+    set params [list w $finger l $l nf $nf]
+
+    # Straps at the ends of the fingers, and m1 on 20% of each contact column from its strap's end,
+    # so that source and drain face each other only in li1. The kit's source columns are the odd
+    # ones; a "-" coverage hangs from the top of the column, a "+" stands on its bottom.
+    if {$straps eq "ends"} {
+        set quarter [expr {$finger / 2 - 0.2}]
+        lassign [expr {$s > 0 ? {-20 +20} : {+20 -20}}] outward inward
+        if {$odd} {
+            lappend params viasrc $outward viadrn $inward
+        } else {
+            lappend params viasrc $inward viadrn $outward
+        }
+    }
+    place [devcell $gen $params] $x $y
     set source_y [expr {$y + $s * $quarter}]
     set drain_y [expr {$y - $s * $quarter}]
     set columns {}
@@ -226,6 +307,16 @@ proc mos {gen w l nf x side nets sides} {
             lappend drains $column
             via1 $column $drain_y 0.16
         }
+    }
+
+    # With the straps at the ends, the drains are joined past the guard ring instead, so that no
+    # drain strap crosses a source column
+    if {$straps eq "ends"} {
+        set strap_y [expr {$y - $s * ($finger / 2 + $ring + 0.4)}]
+        foreach column $drains {
+            rect m2 [expr {$column - 0.13}] $drain_y [expr {$column + 0.13}] $strap_y
+        }
+        set drain_y $strap_y
     }
     foreach set [list $sources $drains] strap_y [list $source_y $drain_y] {
         rect m2 [expr {[lindex $set 0] - 0.13}] [expr {$strap_y - 0.18}] \
@@ -262,7 +353,7 @@ proc mos {gen w l nf x side nets sides} {
     mcon $body_x $body_y
     via1 $body_x $body_y
 
-    stub $drain middle $side $drain_x $drain_y
+    stub $drain $drain_side $side $drain_x $drain_y
     stub $source $source_side $side $source_x $source_y
     stub $gate $gate_side $side $gate_x $gate_y
     stub $body $body_side $side $body_x $body_y
@@ -298,7 +389,9 @@ proc plate_x {w x} {
     return [expr {$x - $w / 2.0 - 0.37}]
 }
 
-# Bank switches of one bank and one half, beside its capacitor
+# Bank switches of one bank and one half, beside its capacitor. A reset switch stands between each
+# integrate switch and the share switches, and the row starts 4 um into its column, so that the
+# first integrate line has as much band on its left as the others.
 proc bank {x side bank} {
     global COLUMN CAPS LOWER
     set s [expr {$side eq "p" ? 1 : -1}]
@@ -306,14 +399,16 @@ proc bank {x side bank} {
     set top top${bank}_$side
     set out out_$side
     set share [expr {$side eq "p" ? "outp" : "outm"}]
-    set n {outer middle outer odd}
-    row [expr {$x + 1.0}] $side [list \
-        [list nfet_01v8_lvt 4 0.15 2 [list $top $out int$bank vss] $n] \
-        [list nfet_01v8_lvt 4 0.15 2 [list $top $share share_$group vss] $n] \
-        [list nfet_01v8_lvt 8 0.15 2 [list $top vcm reset_$group vss] $n] \
-        [list pfet_01v8_lvt 8 0.35 2 [list $top $out int${bank}_b vdd] $n] \
-        [list pfet_01v8_lvt 8 0.35 2 [list $top $share share_${group}_b vdd] $n] \
-        [list pfet_01v8_lvt 16 0.35 4 [list $top vcm reset_${group}_b vdd] $n]] 1.2
+    set integrate {outer middle outer odd lifted ends}
+    set sharing {outer middle outer odd middle ends}
+    set resetting {outer middle outer odd}
+    row [expr {$x + 4.0}] $side [list \
+        [list nfet_01v8_lvt 4 0.15 2 [list $top $out int$bank vss] $integrate] \
+        [list nfet_01v8_lvt 8 0.15 2 [list $top vcm reset_$group vss] $resetting] \
+        [list nfet_01v8_lvt 4 0.15 2 [list $top $share share_$group vss] $sharing] \
+        [list pfet_01v8_lvt 8 0.35 2 [list $top $share share_${group}_b vdd] $sharing] \
+        [list pfet_01v8_lvt 16 0.35 4 [list $top vcm reset_${group}_b vdd] $resetting] \
+        [list pfet_01v8_lvt 8 0.35 2 [list $top $out int${bank}_b vdd] $integrate]] 1.2
 
     # Capacitor: top plate down to the switches, bottom plate onto the vss track
     set centre [expr {$x + $COLUMN / 2}]
@@ -437,6 +532,8 @@ set tracks {}
 set directs {}
 set contacts {}
 set names {}
+set lifted {}
+set holes {}
 
 # Devices of both halves
 foreach side {p m} {
@@ -469,6 +566,22 @@ foreach x [list [expr {$bank_x - 1.5}] [expr {$right + 1.0}]] {
         via2 $x $to
         land vcm $x $to
     }
+}
+
+# Each gm output steps up from its m3 track to the lifted one left of the array, clear of the
+# first bank's stubs, and the bands reach the vss supply beyond the right end
+set x [cut_grid [expr {$bank_x - 0.3}]]
+foreach side {p m} {
+    set y [track_y out_$side middle $side]
+    set to [track_y out_$side lifted $side]
+    land out_$side $x $y
+    via3 $x $y
+    rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $to
+    dict lappend lifted "out_$side $to" $x
+    set supply [cut_grid [expr {$right + 4.5}]]
+    band $side [expr {$x + 1.0}] [expr {$supply + 0.21}]
+    guards $side [expr {$x + 1.3}] [expr {$right + 2.0}]
+    via3 $supply [expr {($to > 0 ? 1 : -1) * ($BAND_LOW + $BAND_HIGH) / 2}]
 }
 puts "core: devices placed, bank array from x = $bank_x to $right"
 

@@ -8,13 +8,15 @@ BANKS = [f"xbank_top{bank}_{side}" for side in "pm" for bank in range(8)]
 DEVICE_FF = 2 * (31.47 + 0.15) ** 2
 
 
-def netlist(lines=None, banks=None, extra=(), couplings=None):
+def netlist(lines=None, banks=None, extra=(), couplings=None, gm=None):
     """A flat extracted netlist: each integrate line on vss, out_p and out_m, each share and reset line
     on vss, outp and outm, each bank with its parasitic to vss. `couplings` sets a line's coupling to
-    one net in fF, or drops it when None."""
+    one net in fF, or drops it when None; `gm` adds couplings of top plates and share buses to the gm
+    outputs in fF."""
     lines = lines or {}
     banks = banks or {}
     couplings = couplings or {}
+    gm = gm or {}
     text = ["* NGSPICE file created from core_flat.ext - technology: sky130A", ".subckt core_flat"]
     for index, line in enumerate(LINES + CONTROLS):
         total = lines.get(line, 6.0)
@@ -29,6 +31,8 @@ def netlist(lines=None, banks=None, extra=(), couplings=None):
         text.append("+ l=31.47 w=31.47")
         text.append(f"C{index}d {top} vss {banks.get(top, 8.0) * 1e-15:.6e}")
         text.append(f"C{index}e {top} vdd 3p")
+    for index, ((net, output), farads) in enumerate(gm.items()):
+        text.append(f"C{index}g {net} {output} {farads:.6g}f")
     text += [*extra, ".ends"]
     return "\n".join(text) + "\n"
 
@@ -186,6 +190,109 @@ def test_net_without_twin_is_left_to_lvs(tmp_path, helpers):
     assert "int0: 0.210 fF to unnamed nets" in result.stderr
 
 
+def own_side(value, **changed):
+    """Every top plate's coupling to its own side's gm output, with some changed."""
+    found = {(top, f"out_{top[-1]}"): value for top in BANKS}
+    found.update({(top, f"out_{top[-1]}"): farads for top, farads in changed.items()})
+    return found
+
+
+def test_known_gm_couplings(tmp_path, helpers):
+    gm = own_side(0.74, xbank_top6_m=0.746)
+    gm.update({("outm", "out_m"): 0.02, ("xbank_top3_p", "out_m"): 0.03, ("outp", "out_m"): 0.01})
+    result = helpers.run("layout_caps.py", write(tmp_path, netlist(gm=gm)))
+    found = helpers.figures(result)
+    assert found["top_gm_ff"] == pytest.approx(0.746, abs=1e-6)
+    assert found["other_gm_ff"] == pytest.approx(0.03, abs=1e-6)
+    assert found["group_spread_ff"] == pytest.approx(0.006, abs=1e-6)
+    assert "xbank_top6_m: 0.746 fF to out_m, 0.000 fF to out_p" in result.stderr
+    assert "xbank_top3_p: 0.740 fF to out_p, 0.030 fF to out_m" in result.stderr
+    assert "outm: 0.020 fF to out_m, 0.000 fF to out_p" in result.stderr
+    assert "outp: 0.000 fF to out_p, 0.010 fF to out_m" in result.stderr
+    assert "worst top plate: xbank_top6_m, 0.746 fF to out_m" in result.stderr
+    assert "worst other pair: xbank_top3_p, 0.030 fF to out_m" in result.stderr
+
+
+def test_every_gm_coupling_is_reported(tmp_path, helpers):
+    result = helpers.run("layout_caps.py", write(tmp_path, netlist()))
+    assert helpers.figures(result)["top_gm_ff"] == 0
+    for net in BANKS + ["outp", "outm"]:
+        assert f"{net}: 0.000 fF to out_" in result.stderr
+    for group in "ab":
+        for side in "pm":
+            assert f"group {group}, side {side}: banks couple 0.000 to 0.000 fF to out_{side}" in result.stderr
+
+
+@pytest.mark.parametrize("changed, words", [
+    ({"xbank_top0_p": 0.80, "xbank_top7_m": 0.79}, "xbank_top0_p couples 0.800 fF to out_p, more than 0.75 fF"),
+    ({"xbank_top0_p": 0.79, "xbank_top7_m": 0.80}, "xbank_top7_m couples 0.800 fF to out_m, more than 0.75 fF"),
+])
+def test_top_plate_over_its_limit_fails(tmp_path, helpers, changed, words):
+    path = write(tmp_path, netlist(gm=own_side(0.75, **changed)))
+    helpers.fails(helpers.run("layout_caps.py", path), words)
+
+
+@pytest.mark.parametrize("gm, words", [
+    ({("outp", "out_p"): 0.08, ("xbank_top4_m", "out_p"): 0.06}, "outp couples 0.080 fF to out_p"),
+    ({("outp", "out_p"): 0.06, ("xbank_top4_m", "out_p"): 0.08}, "xbank_top4_m couples 0.080 fF to out_p"),
+    ({("outm", "out_p"): 0.07}, "outm couples 0.070 fF to out_p"),
+])
+def test_other_pair_over_its_limit_fails(tmp_path, helpers, gm, words):
+    helpers.fails(helpers.run("layout_caps.py", write(tmp_path, netlist(gm=gm))), words, "more than 0.05 fF")
+
+
+@pytest.mark.parametrize("changed, words", [
+    ({"xbank_top1_p": 0.72, "xbank_top6_m": 0.685}, "banks 1 and 0 of group a on side p couple to out_p 0.020 fF apart"),
+    ({"xbank_top1_p": 0.685, "xbank_top6_m": 0.72}, "banks 6 and 4 of group b on side m couple to out_m 0.020 fF apart"),
+])
+def test_unequal_banks_of_a_group_fail(tmp_path, helpers, changed, words):
+    path = write(tmp_path, netlist(gm=own_side(0.70, **changed)))
+    helpers.fails(helpers.run("layout_caps.py", path), words, "more than 0.01 fF")
+
+
+def test_gm_limits_are_options(tmp_path, helpers):
+    gm = own_side(0.75, xbank_top2_p=0.80, xbank_top5_p=0.77)
+    gm[("outm", "out_m")] = 0.09
+    path = write(tmp_path, netlist(gm=gm))
+    helpers.fails(helpers.run("layout_caps.py", path), "xbank_top2_p couples")
+    found = helpers.figures(helpers.run("layout_caps.py", path, "--top-coupling", "0.9", "--gm-coupling", "0.1",
+                                        "--group-spread", "0.06"))
+    assert found["top_gm_ff"] == pytest.approx(0.80, abs=1e-6)
+    assert found["other_gm_ff"] == pytest.approx(0.09, abs=1e-6)
+    assert found["group_spread_ff"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_miswired_top_plate_is_left_to_lvs(tmp_path, helpers):
+    gm = own_side(0.74)
+    gm[("xbank_top0_m", "out_m")] = 1.34
+    gm[("xbank_top0_m", "out_p")] = 0.6
+    text = netlist(gm=gm).replace("X0 xbank_top0_p", "X0 xbank_top0_m")
+    result = helpers.run("layout_caps.py", write(tmp_path, text))
+    assert helpers.figures(result)["top_gm_ff"] == pytest.approx(0.74, abs=1e-6)
+    assert "xbank_top0_m carries 2 bank capacitors, so its couplings are left to LVS" in result.stderr
+    assert "xbank_top0_p carries 0 bank capacitors, so its couplings are left to LVS" in result.stderr
+
+
+def test_group_without_two_wired_banks_fails(tmp_path, helpers):
+    text = netlist()
+    for bank in (5, 6, 7):
+        text = text.replace(f"xbank_top{bank}_m vss sky130", "xbank_top4_p vss sky130")
+    helpers.fails(helpers.run("layout_caps.py", write(tmp_path, text)),
+                  "group b on side m has fewer than two banks wired to one capacitor")
+
+
+@pytest.mark.parametrize("net", ["out_p", "out_m", "outp", "outm"])
+def test_missing_gm_net_fails(tmp_path, helpers, net):
+    text = "".join(line + "\n" for line in netlist().splitlines() if f" {net} " not in line)
+    helpers.fails(helpers.run("layout_caps.py", write(tmp_path, text)), f"no capacitance on {net}")
+
+
+def test_garbled_gm_value_fails(tmp_path, helpers):
+    path = write(tmp_path, netlist(extra=["C99 xbank_top2_p out_p 0.7.4f"]))
+    helpers.fails(helpers.run("layout_caps.py", path), "line", "0.7.4f")
+
+
 def test_runs_as_a_command(tmp_path, helpers):
     result = helpers.process("layout_caps.py", write(tmp_path, netlist()))
-    assert list(helpers.figures(result)) == ["int_spread_ff", "bank_error_pct", "pm_difference_ff"]
+    assert list(helpers.figures(result)) == ["int_spread_ff", "bank_error_pct", "pm_difference_ff", "top_gm_ff",
+                                             "other_gm_ff", "group_spread_ff"]

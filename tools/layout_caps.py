@@ -1,8 +1,8 @@
-"""Integrate-line, bank and switching-line capacitances of the extracted core."""
+"""Integrate-line, bank, switching-line and gm-output capacitances of the extracted core."""
 
 import argparse
 import re
-from collections import defaultdict
+from collections import Counter, defaultdict
 from pathlib import Path
 
 from measure import MeasurementError, emit, progress, run
@@ -12,6 +12,9 @@ BANK = re.compile(r"xbank_top[0-7]_[pm]$")
 BANKS = 16
 SWITCHING = LINES + ["share_a", "share_a_b", "share_b", "share_b_b", "reset_a", "reset_a_b", "reset_b", "reset_b_b"]
 TWIN = re.compile(r"(.+_|out|in)([pm])$")
+GM_OUTPUT = {"p": "out_p", "m": "out_m"}
+SHARE_BUS = {"p": "outp", "m": "outm"}
+GROUPS = {"a": range(0, 4), "b": range(4, 8)}
 
 # Nominal cap_mim_m3_1 of the kit: 2 fF/um2 over the drawn size grown by 0.15 um
 MIM_AREA_CAP = 2e-15
@@ -90,13 +93,18 @@ def twins(net):
     return match[1] + "p", match[1] + "m"
 
 
-def coupling_differences(couplings):
-    """Each switching line's largest difference between its coupling to a p net and to the m twin."""
+def neighbour_map(couplings):
     neighbours = defaultdict(dict)
     for pair, farads in couplings.items():
         first, second = pair
         neighbours[first][second] = farads
         neighbours[second][first] = farads
+    return neighbours
+
+
+def coupling_differences(couplings):
+    """Each switching line's largest difference between its coupling to a p net and to the m twin."""
+    neighbours = neighbour_map(couplings)
 
     # A net whose twin is missing is a wiring or naming fault, which LVS and the bank count judge
     nets = set(neighbours)
@@ -147,6 +155,46 @@ def bank_errors(couplings, capacitors):
     return errors
 
 
+def gm_couplings(couplings, capacitors):
+    """Coupling of each side's bank top plates and share bus to the gm output of that side and of
+    the other, as {net: (side, own, other)} in farads."""
+    neighbours = neighbour_map(couplings)
+    for net in [*GM_OUTPUT.values(), *SHARE_BUS.values()]:
+        if net not in neighbours:
+            raise MeasurementError(f"no capacitance on {net}")
+
+    # A top plate without exactly one capacitor is miswired, which LVS and the bank count judge
+    plates = Counter(top for top, _, _ in capacitors if BANK.match(top))
+    found = {}
+    for side, other in (("p", "m"), ("m", "p")):
+        own_output, other_output = GM_OUTPUT[side], GM_OUTPUT[other]
+        for net in [f"xbank_top{bank}_{side}" for bank in range(8)] + [SHARE_BUS[side]]:
+            if net.startswith("xbank") and plates[net] != 1:
+                progress(f"{net} carries {plates[net]} bank capacitors, so its couplings are left to LVS")
+                continue
+            own = neighbours[net].get(own_output, 0.0)
+            other_coupling = neighbours[net].get(other_output, 0.0)
+            found[net] = side, own, other_coupling
+            progress(f"{net}: {own * 1e15:.3f} fF to {own_output}, {other_coupling * 1e15:.3f} fF to {other_output}")
+    return found
+
+
+def group_spreads(found):
+    """Spread of the own-side gm coupling over the banks of each group and side, in farads."""
+    spreads = {}
+    for side in GM_OUTPUT:
+        for group, banks in GROUPS.items():
+            values = {bank: found[f"xbank_top{bank}_{side}"][1] for bank in banks
+                      if f"xbank_top{bank}_{side}" in found}
+            if len(values) < 2:
+                raise MeasurementError(f"group {group} on side {side} has fewer than two banks wired to one capacitor")
+            low, high = min(values, key=values.get), max(values, key=values.get)
+            spreads[side, group] = values[high] - values[low], high, low
+            progress(f"group {group}, side {side}: banks couple {values[low] * 1e15:.3f} to "
+                     f"{values[high] * 1e15:.3f} fF to {GM_OUTPUT[side]}")
+    return spreads
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path, help="flat netlist extracted with capacitance")
@@ -154,6 +202,13 @@ def main():
     parser.add_argument("--bank-error", type=float, default=0.5, help="largest bank error, percent")
     parser.add_argument("--pm-difference", type=float, default=0.2,
                         help="largest difference of a switching line's coupling to a p net and its m twin, fF")
+    parser.add_argument("--top-coupling", type=float, default=0.75,
+                        help="largest coupling of a bank top plate to its own side's gm output, fF")
+    parser.add_argument("--gm-coupling", type=float, default=0.05,
+                        help="largest coupling of a top plate to the other side's gm output, "
+                             "or of a share bus to either, fF")
+    parser.add_argument("--group-spread", type=float, default=0.01,
+                        help="largest spread of the own-side gm coupling over the four banks of a group, fF")
     arguments = parser.parse_args()
 
     couplings, capacitors = read_netlist(arguments.netlist)
@@ -161,6 +216,8 @@ def main():
     for line, farads in lines.items():
         progress(f"{line}: {farads * 1e15:.3f} fF")
     errors = bank_errors(couplings, capacitors)
+    found = gm_couplings(couplings, capacitors)
+    spreads = group_spreads(found)
     differences = coupling_differences(couplings)
 
     # Judge every group before printing any figure
@@ -179,9 +236,33 @@ def main():
     if difference * 1e15 > arguments.pm_difference:
         raise MeasurementError(f"{line} couples {difference * 1e15:.3f} fF more to {more} than to {less}, "
                                f"more than {arguments.pm_difference:g} fF")
+
+    # Top plates to their own gm output; every other pair against the tighter limit
+    tops = [net for net in found if net.startswith("xbank")]
+    top = max(tops, key=lambda net: found[net][1])
+    side, top_coupling, _ = found[top]
+    progress(f"worst top plate: {top}, {top_coupling * 1e15:.3f} fF to {GM_OUTPUT[side]}")
+    if top_coupling * 1e15 > arguments.top_coupling:
+        raise MeasurementError(f"{top} couples {top_coupling * 1e15:.3f} fF to {GM_OUTPUT[side]}, "
+                               f"more than {arguments.top_coupling:g} fF")
+    others = [(found[net][2], net, GM_OUTPUT["m" if found[net][0] == "p" else "p"]) for net in found]
+    others += [(found[bus][1], bus, GM_OUTPUT[found[bus][0]]) for bus in SHARE_BUS.values()]
+    other_coupling, net, output = max(others)
+    progress(f"worst other pair: {net}, {other_coupling * 1e15:.3f} fF to {output}")
+    if other_coupling * 1e15 > arguments.gm_coupling:
+        raise MeasurementError(f"{net} couples {other_coupling * 1e15:.3f} fF to {output}, "
+                               f"more than {arguments.gm_coupling:g} fF")
+    (side, group), (group_spread, high, low) = max(spreads.items(), key=lambda item: item[1][0])
+    if group_spread * 1e15 > arguments.group_spread:
+        raise MeasurementError(f"banks {high} and {low} of group {group} on side {side} couple to "
+                               f"{GM_OUTPUT[side]} {group_spread * 1e15:.3f} fF apart, "
+                               f"more than {arguments.group_spread:g} fF")
     emit("int_spread_ff", spread)
     emit("bank_error_pct", abs(errors[worst]))
     emit("pm_difference_ff", difference * 1e15)
+    emit("top_gm_ff", top_coupling * 1e15)
+    emit("other_gm_ff", other_coupling * 1e15)
+    emit("group_spread_ff", group_spread * 1e15)
 
 
 if __name__ == "__main__":
