@@ -240,6 +240,23 @@ more than 0.2 fF more to a p net than to its m twin. The worst difference is
 now 0.021 fF, and SINAD at tt on the extracted core is 74.7 dB
 (``signoff sim`` chain).
 
+Share bus coupled to the gm output around its shield
+----------------------------------------------------
+
+With the gm outputs first lifted to metal4 over a 2.4 um vss band of metal3,
+without guard lines, each share bus still coupled 0.87 fF to its gm output
+(extracted layout of a working version of ``layout/core.tcl``, drawn and
+extracted as ``make layout`` does). About 0.35 fF came from integrate and share
+switches standing side by side, and the rest from the share stubs that cross
+the band: Magic follows the fringe field of a metal4 edge for up to 8 um onto
+the metal2 beyond the band's edges, about 0.016 fF at each crossing. The same
+field reached the switching band's tracks and moved the worst p/m difference of
+a switching line from 0.021 to 0.166 fF. A vss metal4 guard line now runs
+2.4 um from each side of the lifted track, and a reset switch stands between
+the integrate and share switches. No coupling between a share bus and a gm
+output is left in the extraction, and the worst p/m difference is 0.027 fF
+(``make layout`` on commit 5e3a7bd).
+
 Extracted fingers doubled the simulation time
 ---------------------------------------------
 

@@ -57,13 +57,40 @@ are mirrored copies. The current sources and cascodes of each side are drawn
 as their own multi-finger devices, and the two bias resistors are mirrored but
 not interleaved.
 
+While one group is shared and sampled, the gm output swings by about 150 mV
+integrating the other, so every coupling of a sampled node (a bank's top plate
+or the share bus) to a gm output moves the sampled charge. In the bank array
+each gm output therefore leaves its metal3 track for a metal4 track over a vss
+band of metal3, with a vss metal4 guard line 2.4 um to either side. The share
+bus, vcm and gate stubs cross it under the band, and the guards end the
+fringe field of the metal4 edges. In each bank's switch row the two integrate
+switches stand at the ends, the share switches in the middle and a reset switch
+between them. The integrate and share switches have their straps at the ends
+of the fingers, metal1 on only a fifth of each contact column, and their drains
+joined past the guard ring, so that source and drain face each other almost
+only in the li1 of the kit's contact columns. That li1 couples each top plate
+to its gm output by 0.61 fF of the 0.727 fF in the table (0.25 fF in the NMOS
+integrate switch, 0.36 fF in the PMOS one, from an extraction of each switch
+alone), and it stays as long as the contacts cover the whole finger. The metal1
+ends, pads and straps inside the switches give 0.11 fF, and the wiring outside
+them less than 0.01 fF. The share
+switches couple each top plate to its share bus in the same way, by 0.733 fF.
+Each gm output carries 123 fF of wiring capacitance, against 111 fF with the
+metal3 track of commit d44df0e.
+
 | check of `make layout` | limit | value |
 |---|---|---|
-| spread of the 16 integrate-line capacitances | 1 fF | 0.49 fF |
-| bank capacitance against the 2 pF device value | 0.5% | +0.41% on all 16 |
-| largest coupling of a switching line to a p net over its m twin | 0.2 fF | 0.021 fF (share_a to outm) |
+| spread of the 16 integrate-line capacitances | 1 fF | 0.43 fF |
+| bank capacitance against the 2 pF device value | 0.5% | +0.42% on all 16 |
+| largest coupling of a switching line to a p net over its m twin | 0.2 fF | 0.027 fF (share_a to outm) |
+| coupling of a bank top plate to its own side's gm output | 0.75 fF | 0.727 fF on all 16 (1.751 fF on d44df0e) |
+| coupling of a top plate to the other side's gm output, or of a share bus to either gm output | 0.05 fF | none extracted (outp to out_p 1.637 fF on d44df0e) |
+| spread of a top plate's coupling to its gm output over the four banks of a group | 0.01 fF | under 0.001 fF |
 | DRC (KLayout deck and Magic), LVS | clean, match | clean, 174 devices and 50 ports match |
 | area | | 81,648 um2 |
+
+The values are from the extracted layout, by `make layout` and `signoff run
+signoff/core.toml` on commit 5e3a7bd.
 
 ## Results
 
