@@ -5,12 +5,14 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from adc_samples import read_samples  # noqa: E402
+from chain_post import null_name  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 AMP = 0.02
@@ -21,6 +23,8 @@ TONE_STOP = 2.47e-6
 COARSE = {"reltol": "1e-3", "tstep": "25p", "tmax": "125p"}
 FINE = {"reltol": "1e-4", "tstep": "12.5p", "tmax": "62.5p"}
 TONE_START = {"0": "240n", "90": "246.25n"}
+FIRST_NULL_TONE = "40e6"
+POLL_SECONDS = 1
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -108,16 +112,39 @@ def finish(folder, run, process):
     say(f"{run}: done")
 
 
-def simulate(folder, deck, runs, nodes):
-    """Run transients side by side, one ngspice process and folder each."""
-    processes = {run: start(folder, deck, run, *arguments, nodes) for run, arguments in runs.items()}
+def simulate(folder, deck, runs, nodes, jobs=None):
+    """Run transients side by side, one ngspice process and folder each, at most `jobs` at once."""
+    # Start the longest records first, so that the last free slot does not wait on one of them
+    waiting = sorted(runs.items(), key=lambda item: -item[1][3])
+    limit = jobs or len(waiting)
+    running = {}
     try:
-        for run, process in processes.items():
-            finish(folder, run, process)
+        while waiting or running:
+            while waiting and len(running) < limit:
+                run, arguments = waiting.pop(0)
+                running[run] = start(folder, deck, run, *arguments, nodes)
+            ended = [run for run, process in running.items() if process.poll() is not None]
+            if not ended:
+                time.sleep(POLL_SECONDS)
+            for run in ended:
+                finish(folder, run, running.pop(run))
     finally:
-        for process in processes.values():
+        for process in running.values():
             if process.poll() is None:
                 process.kill()
+
+
+def tone_runs(nulls):
+    """The tone-free run, both phases of each null and the 1 MHz tone, keyed by run name.
+
+    `nulls` maps each null's tone frequency to the start time of each phase.
+    """
+    runs = {"quiet": (0, "1e6", "240n", NULL_STOP, COARSE)}
+    for frequency, starts in nulls.items():
+        for phase, start_time in starts.items():
+            runs[null_name(float(frequency), phase)] = (AMP, frequency, start_time, NULL_STOP, COARSE)
+    runs["tone_1m"] = (AMP, "1e6", "240n", TONE_STOP, COARSE)
+    return runs
 
 
 def worse_phase(folder):
@@ -130,18 +157,7 @@ def worse_phase(folder):
     return max(errors, key=errors.get)
 
 
-def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    netlist = environment("SIGNOFF_NETLIST")
-    deck = deck_text(environment("SIGNOFF_HEADER"), netlist)
-    nodes = bank_nodes(netlist)
-
-    # Run the tone-free, null and 1 MHz transients side by side
-    simulate(folder, deck, {
-        "quiet": (0, "1e6", "240n", NULL_STOP, COARSE),
-        **{f"null_{phase}": (AMP, "40e6", start_time, NULL_STOP, COARSE) for phase, start_time in TONE_START.items()},
-        "tone_1m": (AMP, "1e6", "240n", TONE_STOP, COARSE),
-    }, nodes)
+def fine_rerun(folder, deck, nodes):
     (folder / "tone_1m" / "residue.dat").replace(folder / "residue.dat")
 
     # Rerun the worse null phase with a tenth of the tolerance and half the step
@@ -149,12 +165,30 @@ def main():
         phase = worse_phase(folder)
     except MeasurementError as error:
         raise SystemExit(f"chain: {error}")
-    simulate(folder, deck, {f"null_{phase}_fine": (AMP, "40e6", TONE_START[phase], NULL_STOP, FINE)}, nodes)
+    simulate(folder, deck, {f"null_{phase}_fine": (AMP, FIRST_NULL_TONE, TONE_START[phase], NULL_STOP, FINE)}, nodes)
+
+
+def run_bench(runs, post, jobs=None, follow=None):
+    """Run `runs` at this corner, then `follow` on their records, then the post script and its arguments."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    netlist = environment("SIGNOFF_NETLIST")
+    deck = deck_text(environment("SIGNOFF_HEADER"), netlist)
+    nodes = bank_nodes(netlist)
+
+    simulate(folder, deck, runs, nodes, jobs)
+    if follow:
+        follow(folder, deck, nodes)
 
     # Measure
-    post = [sys.executable, str(ROOT / "tools" / "chain_post.py"), "--amp", str(AMP), "--freq", "1e6",
-            "--start", str(START), "--delay", str(DELAY)]
-    return subprocess.run(post).returncode
+    script, *arguments = post
+    command = [sys.executable, str(ROOT / "tools" / script), "--amp", str(AMP), "--freq", "1e6",
+               "--start", str(START), "--delay", str(DELAY), *arguments]
+    return subprocess.run(command).returncode
+
+
+def main():
+    # Run the tone-free, null and 1 MHz transients side by side, then the fine rerun
+    return run_bench(tone_runs({FIRST_NULL_TONE: TONE_START}), ["chain_post.py"], follow=fine_rerun)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from adc_samples import (record_arguments, check_same_times, gain_db,
+from adc_samples import (OUTPUT_RATE, record_arguments, check_same_times, gain_db,
                          interleave_spur_dbc, read_samples)
 from measure import MeasurementError, decibels, emit, progress, run, run_folder
 from residue import memory_pct
@@ -13,6 +13,37 @@ from waveform import read_table
 
 PHASES = ("0", "90")
 AGREEMENT_DB = 1.0
+FIRST_NULL = 40e6
+
+
+def null_name(frequency, phase):
+    """Record name of one phase of the null at `frequency`; the first null keeps the chain's names."""
+    multiple = frequency / OUTPUT_RATE
+    if not (round(multiple) >= 1 and abs(multiple - round(multiple)) < 1e-9):
+        raise MeasurementError(f"{frequency:g} Hz is no multiple of the {OUTPUT_RATE:g} Hz output rate, "
+                               "so its alias is not at DC")
+    if phase not in PHASES:
+        raise MeasurementError(f"no null phase {phase!r}, only {', '.join(PHASES)} degrees")
+    if round(multiple) * OUTPUT_RATE == FIRST_NULL:
+        return f"null_{phase}"
+    return f"null_{round(multiple) * OUTPUT_RATE / 1e6:g}m_{phase}"
+
+
+def null_records(folder, frequency, start, delay, quiet_times):
+    """Held samples of both phases of the null at `frequency`, on the tone-free run's sample times."""
+    nulls = {}
+    for phase in PHASES:
+        name = null_name(frequency, phase)
+        times, nulls[phase] = read_samples(folder / f"{name}.dat", start, delay)
+        check_same_times("quiet.dat", quiet_times, f"{name}.dat", times)
+    return nulls
+
+
+def null_figures(amplitude, quiet, nulls):
+    """Depth at the worse of the two phases and at the worst phase (dB), and each phase's residue (V)."""
+    depths = null_depths(amplitude, quiet, nulls)
+    residue = residues(quiet, nulls)
+    return min(depths.values()), any_phase_depth(amplitude, residue["0"], residue["90"]), residue
 
 
 def null_depths(amplitude, quiet, nulls):
@@ -65,13 +96,8 @@ def main():
         return read_samples(folder / f"{name}.dat", arguments.start, arguments.delay)
 
     times, tone = samples("tone_1m")
-    null_times, records = None, {}
-    for name in ["quiet"] + [f"null_{phase}" for phase in PHASES]:
-        record_times, records[name] = samples(name)
-        if null_times is None:
-            null_times = record_times
-        else:
-            check_same_times("quiet.dat", null_times, f"{name}.dat", record_times)
+    null_times, quiet = samples("quiet")
+    nulls = null_records(folder, FIRST_NULL, arguments.start, arguments.delay, null_times)
     phase = fine_phase(folder)
     fine_times, fine = samples(f"null_{phase}_fine")
     check_same_times("quiet.dat", null_times, f"null_{phase}_fine.dat", fine_times)
@@ -85,9 +111,8 @@ def main():
              f"spur {spur:.2f} dBc")
 
     # Measure the null depth of each phase and of the fine rerun
-    nulls = {phase: records[f"null_{phase}"] for phase in PHASES}
-    depths = null_depths(fit.amplitude, records["quiet"], nulls)
-    fine_depth = null_depths(fit.amplitude, records["quiet"], {phase: fine})[phase]
+    depths = null_depths(fit.amplitude, quiet, nulls)
+    fine_depth = null_depths(fit.amplitude, quiet, {phase: fine})[phase]
     progress("null depth " + ", ".join(f"{depth:.2f} dB at {key} degrees" for key, depth in depths.items())
              + f", fine rerun {fine_depth:.2f} dB at {phase} degrees")
 
@@ -100,14 +125,14 @@ def main():
         raise MeasurementError(f"null depth at {phase} degrees is {depths[phase]:.2f} dB, "
                                f"{fine_depth:.2f} dB with the fine step: no numerical floor")
     depth = depths[worse]
-    residue = residues(records["quiet"], nulls)
+    residue = residues(quiet, nulls)
     any_phase = any_phase_depth(fit.amplitude, residue["0"], residue["90"])
     progress(f"null depth {any_phase:.2f} dB at the worst phase")
 
     # Repeat on the second half of the null records to expose a start-up transient
     half = null_times.size // 2
     half_nulls = {key: values[half:] for key, values in nulls.items()}
-    half_depths = null_depths(fit.amplitude, records["quiet"][half:], half_nulls)
+    half_depths = null_depths(fit.amplitude, quiet[half:], half_nulls)
     half_depth = min(half_depths.values())
     progress(f"null depth {half_depth:.2f} dB from the second half of {null_times.size} samples")
 

@@ -161,8 +161,10 @@ core's layout, and `make layout-png` redraws `doc/core_layout.png`. `make
 sequencer-flow` places and routes the sequencer with OpenROAD-flow-scripts
 under `build/flow/sequencer` (`make all` builds it too, so OpenROAD is needed
 as well). The runs that CI does not make are `make known-answer`, `make
-reset`, `make crossed` and `make model-records`; their results are recorded in
-`doc/`. `make model-records` runs the model bench at the three corners, the
+decimation-null`, `make reset`, `make crossed` and `make model-records`; their
+results are recorded in `doc/`. `make decimation-null` reads the 10 MHz null of
+the four-window sum beside the first null, at tt and ss_cold, on the extracted
+core and on the schematic, and writes `build/records/decimation_null/summary.csv`. `make model-records` runs the model bench at the three corners, the
 model's frequency response to 200 MHz, its null depth against the output
 resistance, and the spur of the routed sequencer's skew (`doc/model.rst`).
 `make datasheet DATASHEET_RUN="..." DATASHEET_RECORDS_RUN="..."` writes
