@@ -13,13 +13,13 @@ vchannel channel 0 0.8
 
 * clock and reset, 100 ps edges through 100 ohms; rst_n is released between clock edges
 vclock clk_src 0 pulse(0 {vdd} 2n 100p 100p 3.025n 6.25n)
-rclock clk_src clk_pad 100
+rclock clk_src clk 100
 vreset rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
 rreset rst_src rst_n 100
 
 xsequencer vdd_seq 0 clk rst_n s_int0 s_int1 s_int2 s_int3 s_int4 s_int5 s_int6 s_int7 s_share_a
 + s_share_b s_reset_a s_reset_b s_adc_sample s_adc_clear s_cmfb_1 s_cmfb_2 sequencer
-xdrivers vdd_drv 0 clk_pad clk rst_n s_int0 s_int1 s_int2 s_int3 s_int4 s_int5 s_int6 s_int7 s_share_a
+xdrivers vdd_drv 0 rst_n s_int0 s_int1 s_int2 s_int3 s_int4 s_int5 s_int6 s_int7 s_share_a
 + s_share_b s_reset_a s_reset_b s_adc_sample s_adc_clear s_cmfb_1 s_cmfb_2 int0 int1 int2 int3 int4
 + int5 int6 int7 int0_b int1_b int2_b int3_b int4_b int5_b int6_b int7_b share_a share_a_b share_b
 + share_b_b reset_a reset_a_b reset_b reset_b_b cmfb_1 cmfb_1_b cmfb_2 cmfb_2_b rst adc_sample

@@ -1,7 +1,7 @@
-aitsinc power: whole frames with the synthesised sequencer
+aitsinc power: whole frames with the routed sequencer
 
 .include spice/aitsinc.spice
-.include build/sequencer/sequencer_gates.spice
+.include build/sequencer/sequencer_routed.spice
 .include benches/adc_load.spice
 .include benches/sampler_bench.spice
 

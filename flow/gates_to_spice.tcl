@@ -84,6 +84,14 @@ dict for {cell_name cell} [dict get $module cells] {
         switch -- $pin {
             VPWR - VPB { lappend nets vdd }
             VGND - VNB { lappend nets vss }
+            X {
+                # The clock tree's load cells leave their output open
+                if {![dict exists $connections $pin]} {
+                    lappend nets open_[regsub -all {[^A-Za-z0-9_]} $cell_name _]
+                    continue
+                }
+                lappend nets [net_of [lindex [dict get $connections $pin] 0]]
+            }
             default {
                 if {![dict exists $connections $pin]} {
                     puts stderr "gates_to_spice: $cell_name has no pin $pin"
@@ -98,7 +106,7 @@ dict for {cell_name cell} [dict get $module cells] {
 }
 
 set handle [open $out_file w]
-puts $handle "* aitsinc sequencer, synthesised to sky130_fd_sc_hd\n"
+puts $handle "* aitsinc sequencer in sky130_fd_sc_hd cells, from [file tail $json_file]\n"
 puts $handle ".subckt sequencer [join $ports]"
 foreach line [lsort -dictionary $lines] {
     puts $handle $line

@@ -1,6 +1,6 @@
 * aitsinc switch drivers
 
-.subckt drivers vdd vss clk clk_buf rst_n s_int0 s_int1 s_int2 s_int3 s_int4 s_int5 s_int6 s_int7 s_share_a
+.subckt drivers vdd vss rst_n s_int0 s_int1 s_int2 s_int3 s_int4 s_int5 s_int6 s_int7 s_share_a
 + s_share_b s_reset_a s_reset_b s_adc_sample s_adc_clear s_cmfb_1 s_cmfb_2 int0 int1 int2 int3 int4
 + int5 int6 int7 int0_b int1_b int2_b int3_b int4_b int5_b int6_b int7_b share_a share_a_b share_b
 + share_b_b reset_a reset_a_b reset_b reset_b_b cmfb_1 cmfb_1_b cmfb_2 cmfb_2_b rst adc_sample
@@ -87,9 +87,6 @@ xcmfb1_inv cmfb_1_b vss vss vdd vdd cmfb_1 sky130_fd_sc_hd__inv_1
 xcmfb2_delay odd vss vss vdd vdd cmfb2_delayed sky130_fd_sc_hd__clkdlybuf4s50_1
 xcmfb2_nand odd cmfb2_delayed vss vss vdd vdd cmfb_2_b sky130_fd_sc_hd__nand2_1
 xcmfb2_inv cmfb_2_b vss vss vdd vdd cmfb_2 sky130_fd_sc_hd__inv_1
-
-* clock input buffer, feeding the sequencer
-xclock clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2  ; clkbuf_2: the sequencer's clock pins and wire, about 40 fF
 
 * ADC phases and reset
 xadc_sample s_adc_sample vss vss vdd vdd adc_sample sky130_fd_sc_hd__buf_2  ; buf_2: off-chip ADC switch gates and wire, about 60 fF

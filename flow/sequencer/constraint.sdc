@@ -17,7 +17,7 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
-# Drive the inputs with the edges of the clock buffer and the reset line
+# Drive the inputs with the edges of the clock pin and the reset line
 set_input_transition 0.15 [get_ports clk]
 set_input_transition 0.25 [get_ports rst_n]
 
