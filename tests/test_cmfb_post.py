@@ -130,14 +130,36 @@ def test_negative_refresh_charge_keeps_its_sign(tmp_path, helpers):
     assert found["refresh_charge_pct"] == pytest.approx(share(-0.4e-15), rel=1e-3)
 
 
-def test_unsettled_record_fails(tmp_path, helpers):
+def test_slow_recovery_reads_its_asymptote(tmp_path, helpers):
     CmfbRecord(ratio=0.97).save(helpers, tmp_path)
-    helpers.fails(helpers.run("cmfb_post.py", *ARGUMENTS, folder=tmp_path), "from the settled common mode")
+    found = helpers.figures(helpers.run("cmfb_post.py", *ARGUMENTS, folder=tmp_path))
+    assert found["overshoot_pct"] == 0
+    assert found["decay_ratio"] == pytest.approx(0.97, abs=1e-4)
 
 
-def test_common_mode_that_keeps_moving_away_fails(tmp_path, helpers):
+def test_common_mode_that_keeps_moving_away_reads_a_failing_figure(tmp_path, helpers):
+    # First effect 25 mV, furthest 75 mV: 200% past the first window
     CmfbRecord(settled=0.87, recovery=-0.05, ratio=0.9).save(helpers, tmp_path)
-    helpers.fails(helpers.run("cmfb_post.py", *ARGUMENTS, folder=tmp_path), "does not recover")
+    found = helpers.figures(helpers.run("cmfb_post.py", *ARGUMENTS, folder=tmp_path))
+    assert found["overshoot_pct"] == pytest.approx(200 * (1 - 0.9 ** (EDGES - STEP_WINDOW - 1)), rel=1e-3)
+    assert found["overshoot_pct"] > 15
+    assert found["decay_ratio"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_loop_that_corrects_inside_the_window_reads_zero(tmp_path, helpers):
+    # The window-end common mode moves once at the step and stays there
+    CmfbRecord(settled=0.81, recovery=0.0).save(helpers, tmp_path)
+    found = helpers.figures(helpers.run("cmfb_post.py", *ARGUMENTS, folder=tmp_path))
+    assert found["overshoot_pct"] == 0
+    assert found["decay_ratio"] == 0
+    assert found["refresh_charge_pct"] == pytest.approx(share(0.4e-15), rel=1e-3)
+
+
+def test_large_refresh_charge_is_read_whatever_the_loop_does(tmp_path, helpers):
+    CmfbRecord(settled=0.81, recovery=0.0, charges=(25e-15, 25e-15)).save(helpers, tmp_path)
+    found = helpers.figures(helpers.run("cmfb_post.py", *ARGUMENTS, folder=tmp_path))
+    assert found["refresh_charge_pct"] == pytest.approx(share(25e-15), rel=1e-3)
+    assert found["refresh_charge_pct"] > 50
 
 
 def test_missing_step_fails(tmp_path, helpers):
@@ -158,8 +180,8 @@ def test_garbled_line_fails(tmp_path, helpers):
 def test_runs_as_a_command(tmp_path, helpers):
     CmfbRecord().save(helpers, tmp_path)
     result = helpers.process("cmfb_post.py", *ARGUMENTS, folder=tmp_path)
-    assert list(helpers.figures(result)) == ["overshoot_pct", "decay_ratio", "pcs_g_overshoot_pct",
-                                              "refresh_charge_pct"]
+    assert list(helpers.figures(result)) == ["refresh_charge_pct", "overshoot_pct", "decay_ratio",
+                                              "pcs_g_overshoot_pct"]
     assert "integrate edges" in result.stderr
 
 

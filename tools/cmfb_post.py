@@ -13,10 +13,11 @@ STEADY_WINDOWS = 3
 MIN_RECOVERY_WINDOWS = 8
 PEAK_WINDOWS = 3
 MIN_RECOVERY_SHARE = 0.1
-SETTLED_SHARE = 0.1
+SETTLED_WINDOWS = 3
 FIT_SHARE = 0.03
 LEAVE_SEARCH = 2e-9
 LEAVE_LEVEL = 0.9
+RUNAWAY_FLOOR = 1e-6
 
 
 def step_time(time, current):
@@ -31,44 +32,74 @@ def step_time(time, current):
 
 
 def excursion_pct(values, settled, start):
-    """Largest excursion of values past settled, away from start, as a percentage of the move."""
+    """Largest excursion of values past settled, away from start, as a percentage of the move; 0 with no move."""
     move = settled - start
     if move == 0:
-        raise MeasurementError("the settled value equals the starting value")
+        return 0.0
     beyond = np.sign(move) * (values - settled)
     return 100 * max(0.0, float(np.max(beyond))) / abs(move)
 
 
+def settled_level(values):
+    """Asymptote of a geometric decay where the samples are one, else the mean of the last windows."""
+    try:
+        ratio, settled, misfit = geometric_fit(values, MIN_RECOVERY_WINDOWS)
+    except MeasurementError:
+        return None, float(np.mean(values[-SETTLED_WINDOWS:]))
+    move = values[0] - settled
+    if misfit > FIT_SHARE * abs(move):
+        return None, float(np.mean(values[-SETTLED_WINDOWS:]))
+    return ratio, settled
+
+
+def growth_ratio(values):
+    """Ratio of a geometric fit without bounds, or 0 where the samples do not move."""
+    if np.ptp(values) == 0:
+        return 0.0
+    return geometric_fit(values, 2, bounded=False)[0]
+
+
 def recovery(common, pcs_gate, after_step):
-    """Overshoot, decay ratio and pcs_g overshoot of the window-end samples after the step."""
-    # Find the window furthest from the level before the step, which must come early
+    """Overshoot, decay ratio and pcs_g overshoot of the window-end samples after the step.
+
+    Every loop gives figures. One that corrects inside the window of the step reads 0%. One
+    whose common mode is still heading away PEAK_WINDOWS windows after the step runs away, and
+    reads how far past the step's first effect it went, as a percentage of that effect."""
     baseline, gate_baseline = common[after_step - 1], pcs_gate[after_step - 1]
     response = common[after_step:]
-    peak = after_step + int(np.argmax(np.abs(response - baseline)))
-    first_effect = common[peak] - baseline
-    if peak - after_step >= PEAK_WINDOWS:
-        raise MeasurementError(f"the common mode does not recover: it is furthest from its level before the step "
-                               f"{peak - after_step + 1} windows after it, {first_effect * 1e3:.4g} mV away")
+    if response.size < MIN_RECOVERY_WINDOWS:
+        raise MeasurementError(f"{response.size} windows after the step, {MIN_RECOVERY_WINDOWS} are needed")
+    first_effect = response[0] - baseline
+    peak = int(np.argmax(np.abs(response - baseline)))
+    farthest = response[peak] - baseline
 
-    # Fit the recovery from there on, which must head back and end close to its settled value
-    ratio, settled, misfit = geometric_fit(common[peak:], MIN_RECOVERY_WINDOWS)
-    recovered = common[peak] - settled
-    if not (np.sign(recovered) == np.sign(first_effect) and abs(recovered) >= MIN_RECOVERY_SHARE * abs(first_effect)):
-        raise MeasurementError(f"the common mode does not recover: {first_effect * 1e3:.4g} mV at the peak, "
-                               f"{(settled - baseline) * 1e3:.4g} mV settled")
-    left = abs(common[-1] - settled)
-    if left > SETTLED_SHARE * abs(recovered):
-        raise MeasurementError(f"the record ends {left * 1e3:.3g} mV from the settled common mode, "
-                               f"more than {100 * SETTLED_SHARE:g}% of the {abs(recovered) * 1e3:.3g} mV recovery")
-    if misfit > FIT_SHARE * abs(recovered):
-        raise MeasurementError(f"the recovery is no geometric decay: {misfit * 1e3:.3g} mV rms misfit "
-                               f"on a {abs(recovered) * 1e3:.3g} mV recovery")
-    progress(f"step {first_effect * 1e3:.4g} mV at the peak, {(settled - baseline) * 1e3:.4g} mV settled, "
+    # Runaway: the furthest window comes late
+    if peak >= PEAK_WINDOWS:
+        reference = max(abs(first_effect), RUNAWAY_FLOOR)
+        overshoot = 100 * (abs(farthest) - abs(first_effect)) / reference
+        progress(f"the common mode runs away: {first_effect * 1e3:.4g} mV after the first window, "
+                 f"{farthest * 1e3:.4g} mV {peak + 1} windows after the step")
+        gate_overshoot = excursion_pct(pcs_gate[after_step:], pcs_gate[-1], gate_baseline)
+        return overshoot, growth_ratio(response), gate_overshoot
+
+    # Settled level of the recovery from the peak on
+    tail = response[peak:]
+    ratio, settled = settled_level(tail)
+    recovered = tail[0] - settled
+    if not (np.sign(recovered) == np.sign(farthest) and abs(recovered) >= MIN_RECOVERY_SHARE * abs(farthest)):
+        progress(f"the loop corrects inside the window: {farthest * 1e3:.4g} mV at the peak, "
+                 f"{(settled - baseline) * 1e3:.4g} mV settled")
+        return 0.0, 0.0, 0.0
+    if ratio is None:
+        ratio = growth_ratio(tail)
+        progress(f"the recovery is no geometric decay; settled level from the last {SETTLED_WINDOWS} windows")
+    left = abs(response[-1] - settled)
+    progress(f"step {farthest * 1e3:.4g} mV at the peak, {(settled - baseline) * 1e3:.4g} mV settled, "
              f"{ratio:.4f} a window, {100 * left / abs(recovered):.3g}% of the recovery left at the end")
 
     # Measure the excursions past the settled values
-    overshoot = 100 * max(0.0, float(np.max(np.sign(recovered) * (settled - common[peak:])))) / abs(recovered)
-    _, gate_settled, _ = geometric_fit(pcs_gate[peak:], MIN_RECOVERY_WINDOWS)
+    overshoot = 100 * max(0.0, float(np.max(np.sign(recovered) * (settled - tail)))) / abs(recovered)
+    _, gate_settled = settled_level(pcs_gate[after_step + peak:])
     gate_overshoot = excursion_pct(pcs_gate[after_step:], gate_settled, gate_baseline)
     progress(f"pcs_g from {gate_baseline:.5f} V to {gate_settled:.5f} V")
     return overshoot, ratio, gate_overshoot
@@ -126,16 +157,15 @@ def main():
     if after_step >= instants.size:
         raise MeasurementError(f"no window ends after the step at {start * 1e9:.2f} ns")
 
-    overshoot, ratio, gate_overshoot = recovery(common, gate, after_step)
-
     # Take the refresh charge at the operating common mode, before the step moves it
     refresh = refresh_charge_pct(time, edges, phase, (complement_1, complement_2), (charge_1, charge_2), diff_current,
                                  lead, start)
+    emit("refresh_charge_pct", refresh)
 
+    overshoot, ratio, gate_overshoot = recovery(common, gate, after_step)
     emit("overshoot_pct", overshoot)
     emit("decay_ratio", ratio)
     emit("pcs_g_overshoot_pct", gate_overshoot)
-    emit("refresh_charge_pct", refresh)
 
 
 if __name__ == "__main__":

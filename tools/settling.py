@@ -1,6 +1,7 @@
 """Window-end samples of a settling loop."""
 
 import argparse
+import math
 
 import numpy as np
 
@@ -35,17 +36,18 @@ def integrate_edges(time, phase, after=None):
     return edges
 
 
-def geometric_fit(values, minimum):
+def geometric_fit(values, minimum, bounded=True):
     """Ratio, asymptote and rms misfit of values[k + 1] = ratio * values[k] + offset."""
     if values.size < minimum:
         raise MeasurementError(f"{values.size} windows to fit, {minimum} are needed")
     before, after = values[:-1], values[1:]
     matrix = np.column_stack([before, np.ones_like(before)])
     (ratio, offset), *_ = np.linalg.lstsq(matrix, after, rcond=None)
-    if not -1 < ratio < 1:
+    if bounded and not -1 < ratio < 1:
         raise MeasurementError(f"the samples grow by {ratio:.4g} a window")
     misfit = float(np.sqrt(np.mean((after - ratio * before - offset) ** 2)))
-    return float(ratio), float(offset / (1 - ratio)), misfit
+    settled = offset / (1 - ratio) if ratio != 1 else math.inf
+    return float(ratio), float(settled), misfit
 
 
 def first_falling(time, values, level, start, stop):
