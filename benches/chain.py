@@ -19,6 +19,8 @@ AMP = 0.02
 START = 0.54e-6
 DELAY = 5e-9
 NULL_STOP = 1.47e-6
+# The fine rerun holds the first five null samples; the post script compares it over those
+FINE_STOP = 0.97e-6
 TONE_STOP = 2.47e-6
 COARSE = {"reltol": "1e-3", "tstep": "25p", "tmax": "125p"}
 FINE = {"reltol": "1e-4", "tstep": "12.5p", "tmax": "62.5p"}
@@ -165,7 +167,7 @@ def fine_rerun(folder, deck, nodes):
         phase = worse_phase(folder)
     except MeasurementError as error:
         raise SystemExit(f"chain: {error}")
-    simulate(folder, deck, {f"null_{phase}_fine": (AMP, FIRST_NULL_TONE, TONE_START[phase], NULL_STOP, FINE)}, nodes)
+    simulate(folder, deck, {f"null_{phase}_fine": (AMP, FIRST_NULL_TONE, TONE_START[phase], FINE_STOP, FINE)}, nodes)
 
 
 def run_bench(runs, post, jobs=None, follow=None):

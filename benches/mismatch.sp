@@ -8,7 +8,7 @@ aitsinc mismatch: 1 MHz tone, ten output samples over one period
 .control
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4 klu
+option reltol=5e-4 klu
 save v(adcp) v(adcm) v(adc_sample)
 tran 50p 1.47u 0 250p
 let outd = v(adcp) - v(adcm)

@@ -114,6 +114,31 @@ def test_fine_rerun_that_disagrees_fails(tmp_path, helpers, fine_shift):
     helpers.fails(result, f"{depth(120e-6):.2f} dB", f"{depth(fine_shift):.2f} dB")
 
 
+def write_short_fine(folder, helpers, duration, decay):
+    """Coarse records with a decaying 90-degree null, and a fine rerun of it cut at `duration`."""
+    records = write_chain(folder, helpers, 50e-6, 120e-6, "90", 120e-6)
+    worse = null(120e-6, decay)
+    records["null_90"] = helpers.record(worse)
+    records["null_90"].write(folder / "null_90.dat")
+    helpers.record(worse, duration=duration, step=0.25e-9).write(folder / "null_90_fine.dat")
+
+
+def test_short_fine_rerun_is_compared_over_its_own_samples(tmp_path, helpers):
+    # Five samples, whose mean residue lies 4 dB above the whole record's
+    write_short_fine(tmp_path, helpers, 0.7e-6, 300e-6)
+    result = helpers.run("chain_post.py", *ARGUMENTS, folder=tmp_path)
+    found = helpers.figures(result)
+    assert "over the first 5 samples" in result.stderr
+    # The row still reads the whole record, 4 dB deeper than its first five samples
+    first_five = np.mean([120e-6 + 300e-6 * math.exp(-k * 0.1e-6 / 0.3e-6) for k in range(5)])
+    assert found["null_depth_db"] > depth(first_five) + 3
+
+
+def test_fine_rerun_with_too_few_samples_fails(tmp_path, helpers):
+    write_short_fine(tmp_path, helpers, 0.6e-6, 0.0)
+    helpers.fails(helpers.run("chain_post.py", *ARGUMENTS, folder=tmp_path), "holds 4 samples")
+
+
 def test_two_fine_reruns_fail(tmp_path, helpers):
     records = write_chain(tmp_path, helpers, 50e-6, 120e-6, "90", 120e-6)
     records["null_90_fine"].write(tmp_path / "null_0_fine.dat")

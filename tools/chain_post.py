@@ -13,6 +13,7 @@ from waveform import read_table
 
 PHASES = ("0", "90")
 AGREEMENT_DB = 1.0
+FINE_SAMPLES = 5
 FIRST_NULL = 40e6
 
 
@@ -100,7 +101,10 @@ def main():
     nulls = null_records(folder, FIRST_NULL, arguments.start, arguments.delay, null_times)
     phase = fine_phase(folder)
     fine_times, fine = samples(f"null_{phase}_fine")
-    check_same_times("quiet.dat", null_times, f"null_{phase}_fine.dat", fine_times)
+    if not FINE_SAMPLES <= fine_times.size <= null_times.size:
+        raise MeasurementError(f"null_{phase}_fine.dat holds {fine_times.size} samples; "
+                               f"{FINE_SAMPLES} to {null_times.size} are needed")
+    check_same_times("quiet.dat", null_times[:fine_times.size], f"null_{phase}_fine.dat", fine_times)
 
     # Fit the 1 MHz tone
     fit = fit_sine(times, tone, arguments.freq)
@@ -110,19 +114,23 @@ def main():
     progress(f"tone amplitude {fit.amplitude * 1e3:.4g} mV, gain {gain:.3f} dB, SINAD {sinad:.2f} dB, "
              f"spur {spur:.2f} dBc")
 
-    # Measure the null depth of each phase and of the fine rerun
+    # Measure the null depth of each phase, and of the fine rerun against its coarse run over the
+    # samples that the fine rerun holds
     depths = null_depths(fit.amplitude, quiet, nulls)
-    fine_depth = null_depths(fit.amplitude, quiet, {phase: fine})[phase]
+    count = fine_times.size
+    coarse_depth = null_depths(fit.amplitude, quiet[:count], {phase: nulls[phase][:count]})[phase]
+    fine_depth = null_depths(fit.amplitude, quiet[:count], {phase: fine})[phase]
     progress("null depth " + ", ".join(f"{depth:.2f} dB at {key} degrees" for key, depth in depths.items())
-             + f", fine rerun {fine_depth:.2f} dB at {phase} degrees")
+             + f"; over the first {count} samples {coarse_depth:.2f} dB coarse and {fine_depth:.2f} dB fine "
+             f"at {phase} degrees")
 
     # Check the fine rerun of the worse phase against its coarse run
     worse = min(PHASES, key=depths.get)
     spread = abs(depths["0"] - depths["90"])
     if phase != worse and spread > AGREEMENT_DB:
         raise MeasurementError(f"the fine rerun is at {phase} degrees, but {worse} degrees is worse by {spread:.2f} dB")
-    if abs(fine_depth - depths[phase]) > AGREEMENT_DB:
-        raise MeasurementError(f"null depth at {phase} degrees is {depths[phase]:.2f} dB, "
+    if abs(fine_depth - coarse_depth) > AGREEMENT_DB:
+        raise MeasurementError(f"null depth at {phase} degrees over the first {count} samples is {coarse_depth:.2f} dB, "
                                f"{fine_depth:.2f} dB with the fine step: no numerical floor")
     depth = depths[worse]
     residue = residues(quiet, nulls)
