@@ -54,6 +54,55 @@ schematic core moved it by 0.01 dB or less with a reltol of 1e-2 and a 3 ns or
 edges force breakpoints every 3.125 ns, so the step never grows past a few
 nanoseconds. This miss stays listed in signoff/pending.
 
+Decimation null
+---------------
+
+The sum of the four windows of a group has a null at every multiple of 10 MHz,
+and a 10 MHz tone aliases onto DC at the 10 MS/s output. ``make
+decimation-null`` runs the ``decimation_null`` bench
+(``benches/decimation_null.py``) at tt and ss_cold, once with the drawn core
+extracted and once with ``--schematic``, and writes
+``build/records/decimation_null/summary.csv``. It fails when a run fails or a
+figure is missing. Each corner runs six transients of ``benches/chain.sp``
+with the chain's coarse settings, three ngspice processes at a time:
+
+* the tone-free run
+* the 10 MHz tone starting at its peak at 240 ns, and a quarter period
+  later at 265 ns
+* the 40 MHz tone at 240 ns and 246.25 ns, as in the chain
+* the 1 MHz tone, whose fitted output amplitude is the reference
+
+The residue of each phase is the mean of its ten output samples from 0.54 us on
+less that of the tone-free run. The two-phase depth takes the larger of the two
+residues, as the chain's null_depth_db does, and the worst-phase depth takes the
+root of the sum of their squares, as null_depth_any_phase_db does. The first
+null's figures come from the same run and have no fine rerun.
+
+The figures below are from ``make decimation-null`` on commit ff7dc99. In the
+extracted columns the core is the extracted layout and the other blocks are
+schematics, and in the schematic columns every block is a schematic.
+
+===================================  ===========  ===========  ===========  ===========
+figure                               extracted    extracted    schematic    schematic
+                                     tt           ss_cold      tt           ss_cold
+===================================  ===========  ===========  ===========  ===========
+10 MHz null, two phases              59.39 dB     58.91 dB     96.35 dB     96.25 dB
+10 MHz null, worst phase             59.24 dB     58.89 dB     95.54 dB     95.50 dB
+10 MHz residue at 0 degrees          -142.39 uV   -159.05 uV   -0.93 uV     -2.20 uV
+10 MHz residue at 90 degrees         26.26 uV     9.90 uV      -2.06 uV     -0.96 uV
+40 MHz null, two phases              70.57 dB     58.96 dB     80.48 dB     62.12 dB
+40 MHz null, worst phase             70.18 dB     56.78 dB     78.94 dB     59.15 dB
+===================================  ===========  ===========  ===========  ===========
+
+On the extracted core the 10 MHz null is 36 dB shallower than on the schematic
+at both corners, and at tt it is 11 dB shallower than the first null. The two
+netlists differ only in the core, so the loss comes from the drawn core. The
+extracted core's first-null figures agree within 0.1 dB with the chain bench's
+in the README's results, which come from the same circuits. The schematic's 10
+MHz residues of 1 to 2 uV have not been checked with a finer step. The
+extracted runs took 73 CPU minutes (user time) and the schematic runs 70, about
+30 minutes of wall time each, while other runs shared the machine.
+
 Output after the release of reset
 ---------------------------------
 
