@@ -18,7 +18,7 @@ from chain import (AMP, COARSE, DELAY, SPICEINIT, START, bank_nodes, deck_text, 
                    log_faults, start)
 from chain_post import phase_memories  # noqa: E402
 from measure import MeasurementError, emit, progress, run, run_folder  # noqa: E402
-from model_parameters import PARTS, ROUT, TIMING, figures, highpass_corner, model_parameters  # noqa: E402
+from model_parameters import PARTS, ROUT, TIMING, couplings, figures, highpass_corner, model_parameters  # noqa: E402
 from model_run import Model, after  # noqa: E402
 from sinefit import fit_sine  # noqa: E402
 
@@ -74,12 +74,18 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
 
-    # Run the block decks and the transistors' 1 MHz transient side by side
-    processes = {name: start_block(folder, name, deck_text(header, netlist, path)) for name, path in BLOCKS.items()}
+    # Read the couplings to the gm outputs first, so that a netlist that cannot be read fails early
+    coupling = couplings(netlist)
+
+    # Run the block decks one after another beside the transistors' 1 MHz transient, which takes
+    # longer than the three together
     chain_deck = deck_text(header, netlist)
     tone = start(folder, chain_deck, "tone_1m", AMP, str(FREQUENCY), "240n", STOP, COARSE, bank_nodes(netlist))
+    processes, logs = {}, {}
     try:
-        logs = {name: finish_block(folder, name, process) for name, process in processes.items()}
+        for name, path in BLOCKS.items():
+            processes[name] = start_block(folder, name, deck_text(header, netlist, path))
+            logs[name] = finish_block(folder, name, processes[name])
         try:
             finish(folder, "tone_1m", tone)
         except SystemExit as error:
@@ -96,7 +102,7 @@ def main():
     sweep = np.loadtxt(folder / "parts" / "gm_sweep.dat", ndmin=2)
     corner = highpass_corner(sweep[:, 0], sweep[:, 1])
     clear_pct, reset_pct = phase_memories(folder / "tone_1m" / "residue.dat")
-    parameters = model_parameters(parts, rout, timing, corner, clear_pct, reset_pct)
+    parameters = model_parameters(parts, rout, timing, corner, clear_pct, reset_pct, coupling)
     (folder / "model_parameters.json").write_text(json.dumps(parameters.table(), indent=1) + "\n")
     progress("parameters " + ", ".join(f"{name} {value:.4g}" for name, value in parameters.table().items()))
 
@@ -116,6 +122,8 @@ def main():
         emit(name, parts[name])
     for name in TIMING:
         emit(name, timing[name])
+    emit("c_couple_bank_ff", parameters.C_COUPLE_BANK * 1e15)
+    emit("c_couple_bus_ff", parameters.C_COUPLE_BUS * 1e15)
     emit("reset_residue_pct", reset_pct)
     emit("clear_residue_pct", clear_pct)
 

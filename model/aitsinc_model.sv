@@ -15,6 +15,10 @@ module aitsinc_model #(
     parameter real C_BUS      = 0.0,     // share bus with every share switch open
     parameter real C_ADC      = 1e-12,   // ADC sampling capacitor
 
+    // Parasitic coupling to the gm output of the same side, per side
+    parameter real C_COUPLE_BANK = 0.0,  // each bank's top plate, felt while its integrate switch is open
+    parameter real C_COUPLE_BUS  = 0.0,  // share bus
+
     // Integrate switch, which sets how much charge adjacent banks trade while both are on
     parameter real R_SWITCH   = 0.0,     // ohm; 0 shares their charge at once
 
@@ -91,6 +95,7 @@ module aitsinc_model #(
     real node;                           // gm output, refresh set included
     real voltage [NODES];
     real capacitance [NODES];
+    real coupling [NODES];               // to the gm output
     real held [NODES];                   // value as a reset or clear began
     int cluster [NODES];
     logic grounded [NODES];
@@ -108,9 +113,12 @@ module aitsinc_model #(
             cluster[index] = index;
             grounded[index] = 1'b0;
             capacitance[index] = C_BANK;
+            coupling[index] = C_COUPLE_BANK;
         end
         capacitance[BUS] = C_BUS;
         capacitance[ADC] = C_ADC;
+        coupling[BUS] = C_COUPLE_BUS;
+        coupling[ADC] = 0.0;
         node = 0.0;
         on_node = 8'b0;
         gate = 0.0;
@@ -136,7 +144,7 @@ module aitsinc_model #(
     // Each bank hangs on the output through R_SWITCH, so the output runs ahead of its bank by
     // the signal current times R_SWITCH. One bank and the output are solved exactly, two (in
     // an overlap) by backward Euler.
-    task automatic advance();
+    task automatic integrate_node();
         real dt, current, leak, total, step, conductance, diagonal, source, bank_part;
         real charge, settled, tau, difference;
         int count, only;
@@ -191,6 +199,40 @@ module aitsinc_model #(
         end
     endtask
 
+    // Coupling to the gm output. A cluster that is off the output and not held at vcm keeps its
+    // charge, the sum of (C + Cc) v - Cc v_out over its members, so a step of the output moves
+    // it by sum Cc dv_out / sum (C + Cc).
+    task automatic couple(input real previous);
+        real step, coupled, total;
+        logic driven;
+        step = node - previous;
+        if (step == 0.0 || (C_COUPLE_BANK == 0.0 && C_COUPLE_BUS == 0.0)) return;
+        for (int top = 0; top < NODES; top++) begin
+            if (cluster[top] != top) continue;
+            coupled = 0.0;
+            total = 0.0;
+            driven = 1'b0;
+            for (int index = 0; index < NODES; index++)
+                if (cluster[index] == top) begin
+                    if (grounded[index] || (index < 8 && on_node[index])) driven = 1'b1;
+                    coupled += coupling[index];
+                    total += capacitance[index] + coupling[index];
+                end
+            if (driven || coupled == 0.0 || total <= 0.0) continue;
+            for (int index = 0; index < NODES; index++)
+                if (cluster[index] == top) voltage[index] += coupled * step / total;
+        end
+        vout = voltage[ADC];
+    endtask
+
+    // Integrate, then move the isolated clusters by the output's step
+    task automatic advance();
+        real previous;
+        previous = node;
+        integrate_node();
+        couple(previous);
+    endtask
+
     // Charge sharing: node and banks as one capacitor
     task automatic merge_node();
         real charge, total;
@@ -238,7 +280,7 @@ module aitsinc_model #(
     // release, every cluster shares its charge, and the gm output takes its banks
     task automatic settle();
         logic ground [NODES];
-        real charge, total;
+        real charge, total, previous;
 
         for (int index = 0; index < NODES; index++) cluster[index] = index;
         for (int bank = 0; bank < 8; bank++)
@@ -260,18 +302,20 @@ module aitsinc_model #(
         end
         for (int index = 0; index < NODES; index++) grounded[index] = ground[cluster[index]];
 
+        // The gm output holds still while a cluster shares, so each coupling counts as capacitance
         for (int top = 0; top < NODES; top++) begin
             if (cluster[top] != top) continue;
             charge = 0.0;
             total = 0.0;
             for (int index = 0; index < NODES; index++)
                 if (cluster[index] == top) begin
-                    charge += capacitance[index] * voltage[index];
-                    total += capacitance[index];
+                    charge += (capacitance[index] + coupling[index]) * voltage[index];
+                    total += capacitance[index] + coupling[index];
                 end
             for (int index = 0; index < NODES; index++)
                 if (cluster[index] == top) voltage[index] = grounded[index] || total <= 0.0 ? 0.0 : charge / total;
         end
+        previous = node;
 
         // The CMFB sets swap at every integrate edge, while the bank that ends its window is on
         for (int bank = 0; bank < 8; bank++)
@@ -290,6 +334,7 @@ module aitsinc_model #(
         end else if (R_SWITCH <= 0.0) begin
             merge_node();
         end
+        couple(previous);
         vout = voltage[ADC];
     endtask
 

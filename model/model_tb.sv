@@ -11,6 +11,8 @@ module model_tb #(
     parameter real C_REFRESH     = 0.0,
     parameter real C_BUS         = 0.0,
     parameter real C_ADC         = 1e-12,
+    parameter real C_COUPLE_BANK = 0.0,
+    parameter real C_COUPLE_BUS  = 0.0,
     parameter real R_SWITCH      = 0.0,
     parameter real RESET_RESIDUE = 0.0,
     parameter real CLEAR_RESIDUE = 0.0,
@@ -34,7 +36,8 @@ module model_tb #(
 
     aitsinc_model #(
         .GM(GM), .F_HIGHPASS(F_HIGHPASS), .R_OUT(R_OUT), .C_BANK(C_BANK), .C_NODE(C_NODE),
-        .C_REFRESH(C_REFRESH), .C_BUS(C_BUS), .C_ADC(C_ADC), .R_SWITCH(R_SWITCH), .RESET_RESIDUE(RESET_RESIDUE),
+        .C_REFRESH(C_REFRESH), .C_BUS(C_BUS), .C_ADC(C_ADC), .C_COUPLE_BANK(C_COUPLE_BANK),
+        .C_COUPLE_BUS(C_COUPLE_BUS), .R_SWITCH(R_SWITCH), .RESET_RESIDUE(RESET_RESIDUE),
         .CLEAR_RESIDUE(CLEAR_RESIDUE), .T_SWITCH(T_SWITCH), .OVERLAP(OVERLAP),
         .OVERLAP_AB(OVERLAP_AB), .OVERLAP_BA(OVERLAP_BA), .EVEN_END(EVEN_END)
     ) dut (
@@ -73,8 +76,13 @@ module model_tb #(
             vin = level + amplitude * $cos(2.0 * PI * frequency * ($realtime * 1e-12 - start) + phase * PI / 180.0);
     end
 
-    // Write each sample as the ADC takes it
-    always @(negedge adc_sample) if (rst_n) $fwrite(file, "%.9e %.12e\n", $realtime * 1e-12, vout);
+    // Write each sample as the ADC takes it. The write waits out the time step, so that the
+    // model has settled its switches at this edge first.
+    always @(negedge adc_sample)
+        if (rst_n) begin
+            #0;
+            $fwrite(file, "%.9e %.12e\n", $realtime * 1e-12, vout);
+        end
 
     initial begin
         #(stop * 1e12);

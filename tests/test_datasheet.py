@@ -116,8 +116,36 @@ def write_run(folder, rows, statuses=TABLE_STATUS, name="aitsinc"):
         (chain / "command.log").write_text("chain: done\ngain_db = 16.4\nnull_depth_any_phase_db = 68.3\n")
 
 
+NULLS = {"decimation_null_any_phase_db": (59.2, 95.4, 59.8), "decimation_null_db": (59.4, 97.0, 61.5),
+         "null_depth_any_phase_db": (70.2, 74.5, 67.4), "null_depth_db": (70.6, 76.0, 68.9)}
+
+
+def write_nulls(path, drop=(), extra=()):
+    """make decimation-null's summary at tt and ss_cold, ss_cold 10 dB below tt, less the rows in `drop`."""
+    lines = ["netlist,corner,figure,value"]
+    for corner, offset in (("tt", 0.0), ("ss_cold", -10.0)):
+        for figure, values in NULLS.items():
+            for netlist, value in zip(("extracted", "schematic"), values):
+                if (netlist, corner, figure) not in drop:
+                    lines.append(f"{netlist},{corner},{figure},{value + offset:.1f}")
+    path.write_text("\n".join([*lines, *extra]) + "\n")
+    return path
+
+
+def write_model_nulls(path, drop=()):
+    lines = ["corner,figure,value"]
+    for corner, offset in (("tt", 0.0), ("ss_cold", -10.0), ("ff_hot", 1.0)):
+        for figure, values in NULLS.items():
+            if (corner, figure) not in drop:
+                lines.append(f"{corner},{figure},{values[2] + offset:.3f}")
+        lines.append(f"{corner},decimation_null_any_phase_no_coupling_db,93.500")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def write_records(folder):
     folder.mkdir()
+    write_model_nulls(folder / "decimation_null.csv")
     (folder / "frequency_response.csv").write_text(
         "frequency_hz,gain_db,sinc_db\n100000.0,16.56,16.70\n1000000.0,16.51,16.56\n4000000.0,13.70,14.29\n")
     (folder / "nulls.csv").write_text("frequency_hz,depth_db\n10000000.0,53.2\n40000000.0,64.8\n")
@@ -130,6 +158,7 @@ def inputs_fixture(tmp_path):
     write_run(tmp_path / "aitsinc", VALUES)
     write_run(tmp_path / "core", [("gain", "tt", 16.0, "dB")], statuses={"gain at 1 MHz": "met"}, name="core")
     write_records(tmp_path / "records")
+    write_nulls(tmp_path / "summary.csv")
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "README.md").write_text(README)
     (tmp_path / "layout.png").write_bytes(b"\x89PNG")
@@ -140,7 +169,8 @@ def arguments(folder, *more):
     return ["--signoff", folder / "aitsinc", "--limits", folder / "limits.toml", "--core-signoff", folder / "core",
             "--core-limits", folder / "limits.toml", "--records", folder / "records", "--readme", folder / "README.md",
             "--layout-png", folder / "layout.png", "--out", folder / "doc" / "datasheet.md", "--no-plots",
-            "--run", "test run A", "--records-run", "test records B", *more]
+            "--run", "test run A", "--records-run", "test records B", "--decimation-null", folder / "summary.csv",
+            "--decimation-null-run", "test nulls C", *more]
 
 
 def test_least_typical_greatest_over_corners(tmp_path):
@@ -193,7 +223,7 @@ def test_datasheet_written(inputs, helpers):
     assert "| `power` | supply power | at most 2 (tt) |  | 2.5 |  | mW | schematic | missed |" in text
     assert "| `depth_stretch` |" in text and "stretch missed" in text
     assert "| `setup` | worst setup slack | at least 0 (tt) |  |  |  | ns | flow | not measured |" in text
-    assert "test run A" in text and "test records B" in text
+    assert "test run A" in text and "test records B" in text and "test nulls C" in text
     assert " inp --- gm --- banks --- outp" in text
 
 
@@ -237,3 +267,70 @@ def test_plots_small(inputs, helpers):
         assert (width, height) == (800, 500)
         assert len(data) < 100_000
         assert f"(datasheet_{name}.png)" in (inputs / "doc" / "datasheet.md").read_text()
+
+
+def test_decimation_nulls_beside_the_model(inputs, helpers):
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode == 0, result.stderr
+    text = (inputs / "doc" / "datasheet.md").read_text()
+    assert "| 10 MHz, worst phase | tt | 59.2 | 95.4 | 59.8 |" in text
+    assert "| 10 MHz, worst phase | ss_cold | 49.2 | 85.4 | 49.8 |" in text
+    assert "| 10 MHz, worse of two phases | tt | 59.4 | 97 | 61.5 |" in text
+    assert "| 40 MHz, worst phase | ss_cold | 60.2 | 64.5 | 57.4 |" in text
+    assert "| 40 MHz, worse of two phases | tt | 70.6 | 76 | 68.9 |" in text
+    assert "ff_hot |" not in text.split("## Decimation nulls")[1].split("## Layout")[0]
+    assert "(run: test nulls C, file" in " ".join(text.split())
+
+
+@pytest.mark.parametrize("drop", [("extracted", "tt", "decimation_null_any_phase_db"),
+                                  ("schematic", "ss_cold", "null_depth_db")])
+def test_missing_transistor_null_fails(inputs, helpers, drop):
+    write_nulls(inputs / "summary.csv", drop=[drop])
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert f"summary.csv lacks {' '.join(drop)}" in result.stderr
+    assert not (inputs / "doc" / "datasheet.md").exists()
+
+
+def test_missing_model_null_fails(inputs, helpers):
+    write_model_nulls(inputs / "records" / "decimation_null.csv", drop=[("ss_cold", "decimation_null_any_phase_db")])
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert "decimation_null.csv lacks ss_cold decimation_null_any_phase_db" in result.stderr
+
+
+@pytest.mark.parametrize("path", ["summary.csv", "records/decimation_null.csv"])
+def test_missing_null_file_fails(inputs, helpers, path):
+    (inputs / path).unlink()
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert f"{path.split('/')[-1]}: No such file" in result.stderr
+
+
+@pytest.mark.parametrize("extra, words", [
+    (["extracted,ff_hot,decimation_null_db,5x9"], "line 18: extracted,ff_hot,decimation_null_db is not a number: '5x9'"),
+    (["extracted,tt,decimation_null_db,59.4"], "line 18: extracted,tt,decimation_null_db is given twice"),
+    (["layout,tt,decimation_null_db,59.4"], "netlists other than extracted and schematic: layout"),
+    (["extracted,tt,59.4"], "line 18 has 3 columns"),
+])
+def test_garbled_null_summary_fails(inputs, helpers, extra, words):
+    write_nulls(inputs / "summary.csv", extra=extra)
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert words in result.stderr
+
+
+def test_null_summary_needs_its_header(inputs, helpers):
+    path = inputs / "summary.csv"
+    path.write_text(path.read_text().replace("netlist,corner,figure,value", "netlist,corner,value,figure"))
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert "does not begin with the columns netlist,corner,figure,value" in result.stderr
+
+
+def test_decimation_null_run_must_be_named(inputs, helpers):
+    more = [argument for argument in arguments(inputs) if argument != "test nulls C"]
+    more[more.index("--decimation-null-run") + 1:more.index("--decimation-null-run") + 1] = [" "]
+    result = helpers.run("datasheet.py", *more)
+    assert result.returncode != 0
+    assert "--decimation-null-run must name the run" in result.stderr

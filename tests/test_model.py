@@ -13,6 +13,14 @@ from sinefit import fit_sine
 AMP = 0.02
 START = 0.54e-6
 WINDOW = 25e-9
+CLOCK = 6.25e-9
+SECOND_FRAME = 403.125e-9
+
+# Parameters of the model bench at tt on the extracted core of commit 497cdbe (doc/model.rst)
+TYPICAL = dict(GM=0.628e-3 * math.sqrt(1 + 0.0236**2), F_HIGHPASS=23.6e3, R_OUT=1346e6, C_BANK=2012e-15,
+               C_NODE=168.6e-15, C_REFRESH=18.7e-15, C_BUS=156.0e-15, C_ADC=1032e-15, R_SWITCH=459.0,
+               RESET_RESIDUE=4.2e-5, CLEAR_RESIDUE=1e-7, OVERLAP=208.4e-12, OVERLAP_AB=185.1e-12,
+               OVERLAP_BA=185.1e-12)
 
 
 def dc_gain_db(parameters, folder):
@@ -30,6 +38,16 @@ def null_depth_db(model):
     amplitude = fit_sine(times, values, 1e6).amplitude
     residues = [np.mean(after(*model.samples(AMP, 40e6, start=start, stop=1.47e-6), START)[1])
                 for start in (240e-9, 246.25e-9)]
+    return 20 * math.log10(amplitude / math.hypot(*residues))
+
+
+def decimation_null_db(model):
+    """Worst-phase depth of the 10 MHz null against the 1 MHz amplitude, from two phases 90 degrees apart."""
+    times, values = tone(model, 1e6)
+    amplitude = fit_sine(times, values, 1e6).amplitude
+    quiet = np.mean(after(*model.samples(stop=1.47e-6), START)[1])
+    residues = [np.mean(after(*model.samples(AMP, 10e6, start=start, stop=1.47e-6), START)[1]) - quiet
+                for start in (240e-9, 265e-9)]
     return 20 * math.log10(amplitude / math.hypot(*residues))
 
 
@@ -90,3 +108,30 @@ def test_too_short_a_run_fails(tmp_path):
     model = Model(ModelParameters(), tmp_path)
     with pytest.raises(MeasurementError, match="too few"):
         tone(model, 1e6, stop=0.7e-6)
+
+
+@pytest.mark.parametrize("level", [0.01, -0.02])
+@pytest.mark.parametrize("bank, bus", [(0.0, 2e-15), (2e-15, 0.0), (1e-15, 3e-15)])
+def test_coupled_charge_moves_the_sampled_group(tmp_path, bank, bus, level):
+    # Group A shares from clock 17 and the ADC samples it from clock 18 to 23. A DC input from clock
+    # 21 of the second frame, with nothing integrated before, ramps the gm output by GM v 2 Tclk / C
+    # up to the end of the sample, and the coupled charge alone moves the group:
+    # (4 Cc_bank + Cc_bus) dv / (4 C + C_BUS + C_ADC + 4 Cc_bank + Cc_bus)
+    model = Model(ModelParameters(C_BUS=0.5e-12, C_COUPLE_BANK=bank, C_COUPLE_BUS=bus), tmp_path)
+    times, values = model.samples(dc=level, start=SECOND_FRAME + 21 * CLOCK, stop=0.6e-6)
+    swing = 0.7e-3 * level * 2 * CLOCK / 2e-12
+    coupled = 4 * bank + bus
+    assert times[-1] == pytest.approx(SECOND_FRAME + 23 * CLOCK, abs=1e-12)
+    assert np.all(values[:-1] == 0.0)
+    assert values[-1] == pytest.approx(coupled * swing / (8e-12 + 0.5e-12 + 1e-12 + coupled), rel=1e-6)
+
+
+def test_present_couplings_fill_the_decimation_null(tmp_path):
+    # The extracted core couples 1.751 fF from each bank top and 1.637 fF from the share bus, and
+    # reads 59.2 dB at tt at the worst phase
+    clean = decimation_null_db(Model(ModelParameters(**TYPICAL), tmp_path / "clean"))
+    coupled = decimation_null_db(Model(ModelParameters(**TYPICAL, C_COUPLE_BANK=1.751e-15, C_COUPLE_BUS=1.637e-15),
+                                       tmp_path / "coupled"))
+    print(f"10 MHz null at the worst phase: {clean:.1f} dB without the couplings, {coupled:.1f} dB with them")
+    assert clean > 90
+    assert coupled == pytest.approx(59.2, abs=3)

@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from measure import MeasurementError, progress, run
+from measure import MeasurementError, finite_number, progress, run
 
 # One integrate window; the four summed windows give |sinc(4 f T)|
 WINDOW = 25e-9
@@ -37,6 +37,16 @@ PORTS = [
 ]
 
 CHAIN_FIGURES = ["gain_db", "null_depth_any_phase_db"]
+
+# Decimation nulls: the figures of make decimation-null and the model records, and their names here
+NULL_FIGURES = [
+    ("decimation_null_any_phase_db", "10 MHz, worst phase"),
+    ("decimation_null_db", "10 MHz, worse of two phases"),
+    ("null_depth_any_phase_db", "40 MHz, worst phase"),
+    ("null_depth_db", "40 MHz, worse of two phases"),
+]
+NULL_NETLISTS = ["extracted", "schematic"]
+NULL_CORNERS = ["tt", "ss_cold"]
 
 
 @dataclass
@@ -381,6 +391,52 @@ def read_table(path, columns):
     return table
 
 
+def read_keyed(path, keys, what):
+    """Values of a CSV whose last column is the value and whose other columns name it."""
+    lines = read_text(path, what).splitlines()
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != [*keys, "value"]:
+        raise MeasurementError(f"{path} does not begin with the columns {','.join([*keys, 'value'])}")
+    values = {}
+    for number, line in enumerate(reader, start=2):
+        if not line:
+            continue
+        if len(line) != len(keys) + 1:
+            raise MeasurementError(f"{path} line {number} has {len(line)} columns: {','.join(line)[:80]}")
+        key = tuple(cell.strip() for cell in line[:-1])
+        if key in values:
+            raise MeasurementError(f"{path} line {number}: {','.join(key)} is given twice")
+        values[key] = finite_number(line[-1].strip(), f"{path} line {number}: {','.join(key)}")
+    if not values:
+        raise MeasurementError(f"{path} holds no figures")
+    return values
+
+
+def load_decimation_null(path, records):
+    """Decimation and first nulls of the transistors beside the model's, by figure and corner."""
+    transistors = read_keyed(path, ["netlist", "corner", "figure"], "the decimation null summary")
+    strangers = sorted({netlist for netlist, _, _ in transistors} - set(NULL_NETLISTS))
+    if strangers:
+        raise MeasurementError(f"{path} names netlists other than {' and '.join(NULL_NETLISTS)}: {', '.join(strangers)}")
+    corners = NULL_CORNERS + [corner for corner in dict.fromkeys(corner for _, corner, _ in transistors)
+                              if corner not in NULL_CORNERS]
+
+    # Every figure of both netlists and the model must be there at every corner
+    model = records["decimation_null"]
+    missing = [f"{netlist} {corner} {figure}" for corner in corners for figure, _ in NULL_FIGURES
+               for netlist in NULL_NETLISTS if (netlist, corner, figure) not in transistors]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    missing = [f"{corner} {figure}" for corner in corners for figure, _ in NULL_FIGURES if (corner, figure) not in model]
+    if missing:
+        raise MeasurementError(f"{records['folder']}/decimation_null.csv lacks {', '.join(missing)}")
+    rows = [(text, corner, *(transistors[netlist, corner, figure] for netlist in NULL_NETLISTS), model[corner, figure])
+            for figure, text in NULL_FIGURES for corner in corners]
+    progress(f"{path}: {len(rows)} null figures at {', '.join(corners)}, beside the model's")
+    return {"path": path, "rows": rows}
+
+
 def load_records(folder):
     folder = Path(folder)
     if not folder.is_dir():
@@ -393,6 +449,7 @@ def load_records(folder):
         "response": read_table(folder / "frequency_response.csv", ["frequency_hz", "gain_db", "sinc_db"]),
         "nulls": read_table(folder / "nulls.csv", ["frequency_hz", "depth_db"]),
         "rout": read_table(folder / "null_depth_rout.csv", ["rout_ohm", "depth_db", "depth_no_refresh_db", "formula_db"]),
+        "decimation_null": read_keyed(folder / "decimation_null.csv", ["corner", "figure"], "the model record"),
     }
     frequencies = records["response"]["frequency_hz"]
     if 1e6 not in frequencies:
@@ -652,13 +709,30 @@ def model_section(records, folder, run_text, plots):
     return lines
 
 
-def write_datasheet(path, runs, records, options, plots):
+def decimation_null_section(nulls, records, options):
+    text = ("A tone at a multiple of 10 MHz aliases onto DC at 10 MS/s, where the sum of four windows nulls it, and "
+            "40 MHz is also the first null of each window. Each depth is the tone's residue at the output against an "
+            "equal 1 MHz tone, either at the worst phase, from the root of the sum of the squares of the residues at "
+            "two phases 90 degrees apart, or at the worse of those two phases. The extracted-core and schematic columns "
+            f"are transistor runs of the chain's deck by `make decimation-null` (run: {options.decimation_null_run}, "
+            f"file `{nulls['path']}`). The model column comes from the model records (run: {options.records_run}, "
+            f"file `{records['folder']}/decimation_null.csv`), whose parameters include the couplings of the bank top "
+            "plates and the share bus to the gm outputs in the netlist of the model bench.")
+    return ["## Decimation nulls (transistors and model)", "", paragraph(text), "",
+            markdown_table(["null", "corner", "extracted core (dB)", "schematic (dB)", "model (dB)"],
+                           [(name, corner, *(number(value) for value in values))
+                            for name, corner, *values in nulls["rows"]]), ""]
+
+
+def write_datasheet(path, runs, records, nulls, options, plots):
     path = Path(path)
     relative = {name: os.path.relpath(plot, path.parent) for name, plot in plots.items()}
     sources = [(f"rows of `{signoff_run.limits_path}`", f"`signoff run signoff/{signoff_run.name}.toml`, "
                 f"`{signoff_run.folder}`", signoff_run.text, signoff_run.verdict) for signoff_run in runs]
     sources.append(("frequency response, nulls, null depth against R", f"model records, `{records['folder']}`",
                     options.records_run, ""))
+    sources.append(("decimation nulls of the transistors", f"`make decimation-null`, `{nulls['path']}`",
+                    options.decimation_null_run, ""))
 
     lines = ["<!-- Generated by tools/datasheet.py (make datasheet) from the runs named below. "
              "Do not edit it by hand. -->", ""]
@@ -666,6 +740,7 @@ def write_datasheet(path, runs, records, options, plots):
     lines += pins_section(runs[0])
     lines += specification_section(runs, relative)
     lines += model_section(records, records["folder"], options.records_run, relative)
+    lines += decimation_null_section(nulls, records, options)
     lines += ["## Layout", "",
               paragraph("The core (gm, the four boost amplifiers and the bank array) is drawn by layout/core.tcl, and "
                         "`make layout-png` draws this picture from its GDS. The cmfb, bias and drivers are not "
@@ -863,6 +938,9 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the sign-off folder, as a phrase")
     parser.add_argument("--core-run", help="the run of the core configuration (default: --run)")
     parser.add_argument("--records-run", required=True, help="the run that made the model records")
+    parser.add_argument("--decimation-null-run", required=True, help="the run of make decimation-null, as a phrase")
+    parser.add_argument("--decimation-null", default="build/records/decimation_null/summary.csv",
+                        help="summary of make decimation-null")
     parser.add_argument("--signoff", default="build/signoff/aitsinc", help="sign-off run folder of the sampler")
     parser.add_argument("--limits", default="signoff/aitsinc.limits.toml")
     parser.add_argument("--core-signoff", default="build/signoff/core", help="sign-off run folder of the core")
@@ -874,7 +952,7 @@ def main():
     parser.add_argument("--plots", default="doc", help="folder of the PNG plots")
     parser.add_argument("--no-plots", action="store_true", help="write the text alone")
     options = parser.parse_args()
-    for name in ("run", "records_run"):
+    for name in ("run", "records_run", "decimation_null_run"):
         if not getattr(options, name).strip():
             raise MeasurementError(f"--{name.replace('_', '-')} must name the run")
     if not Path(options.layout_png).is_file():
@@ -884,8 +962,9 @@ def main():
             load_run(options.core_signoff, options.core_limits, options.core_run or options.run)]
     records = load_records(options.records)
     records["run"] = options.records_run
+    nulls = load_decimation_null(options.decimation_null, records)
     plots = {} if options.no_plots else write_plots(options.plots, runs, records)
-    write_datasheet(options.out, runs, records, options, plots)
+    write_datasheet(options.out, runs, records, nulls, options, plots)
 
 
 if __name__ == "__main__":

@@ -29,8 +29,8 @@ def value(text, where):
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
-def statements(path):
-    """Numbered lines with their continuations joined."""
+def statements(path, subckt=None):
+    """Numbered lines with their continuations joined, only those inside the named subcircuit if one is given."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -42,14 +42,29 @@ def statements(path):
             joined[-1][1] += " " + line[1:]
         elif line and not line.startswith("*"):
             joined.append([number, line])
-    return joined
+    if subckt is None:
+        return joined
+
+    # Keep the body of the subcircuit
+    body, inside = [], False
+    for number, line in joined:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt.lower()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            body.append([number, line])
+    if not body:
+        raise MeasurementError(f"{path.name} holds no subcircuit {subckt}")
+    return body
 
 
-def read_netlist(path):
+def read_netlist(path, subckt=None):
     """Parasitic capacitance between each pair of nets, and the MIM capacitors."""
     couplings = defaultdict(float)
     capacitors = []
-    for number, line in statements(path):
+    for number, line in statements(path, subckt):
         where = f"{path.name} line {number}"
         fields = line.split()
         kind = fields[0][0].upper()

@@ -24,6 +24,8 @@ class ModelParameters:
     C_REFRESH: float = 0.0
     C_BUS: float = 0.0
     C_ADC: float = 1e-12
+    C_COUPLE_BANK: float = 0.0
+    C_COUPLE_BUS: float = 0.0
     R_SWITCH: float = 0.0
     RESET_RESIDUE: float = 0.0
     CLEAR_RESIDUE: float = 0.0
@@ -41,7 +43,8 @@ class ModelParameters:
         if not (self.GM > 0 and self.C_BANK > 0 and self.C_ADC > 0):
             raise MeasurementError("GM, C_BANK and C_ADC must be positive")
         overlaps = ("OVERLAP", "OVERLAP_AB", "OVERLAP_BA", "EVEN_END")
-        negative = [field.name for field in fields(self) if field.name not in overlaps and getattr(self, field.name) < 0]
+        signed = overlaps + ("C_COUPLE_BANK", "C_COUPLE_BUS")
+        negative = [field.name for field in fields(self) if field.name not in signed and getattr(self, field.name) < 0]
         if negative:
             raise MeasurementError(f"model parameters below zero: {', '.join(negative)}")
         early = [name for name in overlaps if self.T_SWITCH + getattr(self, name) < 0]
