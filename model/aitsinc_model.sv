@@ -96,6 +96,7 @@ module aitsinc_model #(
     real voltage [NODES];
     real capacitance [NODES];
     real coupling [NODES];               // to the gm output
+    real follow [NODES];                 // share of a gm output step that each node takes
     real held [NODES];                   // value as a reset or clear began
     int cluster [NODES];
     logic grounded [NODES];
@@ -119,6 +120,7 @@ module aitsinc_model #(
         capacitance[ADC] = C_ADC;
         coupling[BUS] = C_COUPLE_BUS;
         coupling[ADC] = 0.0;
+        share_coupling();
         node = 0.0;
         on_node = 8'b0;
         gate = 0.0;
@@ -201,12 +203,10 @@ module aitsinc_model #(
 
     // Coupling to the gm output. A cluster that is off the output and not held at vcm keeps its
     // charge, the sum of (C + Cc) v - Cc v_out over its members, so a step of the output moves
-    // it by sum Cc dv_out / sum (C + Cc).
-    task automatic couple(input real previous);
-        real step, coupled, total;
+    // it by sum Cc dv_out / sum (C + Cc). Each node's share is set whenever the switches move.
+    task automatic share_coupling();
+        real coupled, total;
         logic driven;
-        step = node - previous;
-        if (step == 0.0 || (C_COUPLE_BANK == 0.0 && C_COUPLE_BUS == 0.0)) return;
         for (int top = 0; top < NODES; top++) begin
             if (cluster[top] != top) continue;
             coupled = 0.0;
@@ -218,10 +218,14 @@ module aitsinc_model #(
                     coupled += coupling[index];
                     total += capacitance[index] + coupling[index];
                 end
-            if (driven || coupled == 0.0 || total <= 0.0) continue;
             for (int index = 0; index < NODES; index++)
-                if (cluster[index] == top) voltage[index] += coupled * step / total;
+                if (cluster[index] == top) follow[index] = driven || total <= 0.0 ? 0.0 : coupled / total;
         end
+    endtask
+
+    task automatic couple(input real previous);
+        if (C_COUPLE_BANK == 0.0 && C_COUPLE_BUS == 0.0) return;
+        for (int index = 0; index < NODES; index++) voltage[index] += follow[index] * (node - previous);
         vout = voltage[ADC];
     endtask
 
@@ -334,6 +338,7 @@ module aitsinc_model #(
         end else if (R_SWITCH <= 0.0) begin
             merge_node();
         end
+        share_coupling();
         couple(previous);
         vout = voltage[ADC];
     endtask

@@ -148,10 +148,13 @@ def test_bank_spread_names_both_ends(tmp_path, capsys, tops, high, low):
     assert f"0.500 fF apart ({high}, {low})" in capsys.readouterr().err
 
 
-def test_coupling_to_the_other_side_counts_against(tmp_path):
+def test_coupling_to_the_other_side_counts_against(tmp_path, capsys):
     bank, bus = couplings(write(tmp_path, core(buses={("outm", "out_p"): 0.64, ("outp", "out_m"): 0.64})))
     assert bank == pytest.approx(1.75e-15, rel=1e-9)
     assert bus == pytest.approx(1.0e-15, rel=1e-9)
+    reported = capsys.readouterr().err
+    assert "bank top plates: 1.750 fF each" in reported
+    assert "outp: 1.640 fF to out_p, 0.640 fF to out_m" in reported
 
 
 def test_bank_without_a_capacitor_to_its_output_couples_by_nothing(tmp_path, capsys):

@@ -101,8 +101,11 @@ def couplings(netlist):
     # Report the spread and take the mean
     high, low = max(tops, key=tops.get), min(tops, key=tops.get)
     bank, bus = sum(tops.values()) / len(tops), sum(buses.values()) / len(buses)
-    progress(f"bank top plates: {bank * 1e15:.3f} fF on average, {(tops[high] - tops[low]) * 1e15:.3f} fF apart "
-             f"({high} {tops[high] * 1e15:.3f} fF, {low} {tops[low] * 1e15:.3f} fF)")
+    if tops[high] == tops[low]:
+        progress(f"bank top plates: {bank * 1e15:.3f} fF each")
+    else:
+        progress(f"bank top plates: {bank * 1e15:.3f} fF on average, {(tops[high] - tops[low]) * 1e15:.3f} fF apart "
+                 f"({high} {tops[high] * 1e15:.3f} fF, {low} {tops[low] * 1e15:.3f} fF)")
     progress(f"share bus: {bus * 1e15:.3f} fF on average, outp {buses['outp'] * 1e15:.3f} fF, "
              f"outm {buses['outm'] * 1e15:.3f} fF")
     return bank, bus
