@@ -35,19 +35,43 @@ the bus keeps the previous group's voltage between shares. A reset leaves
 it, and the sample is the ADC capacitor's voltage at the fall of
 ``adc_sample``.
 
+Each bank's top plate couples to the gm output of its own side by
+``C_COUPLE_BANK`` and the share bus by ``C_COUPLE_BUS``. A cluster of nodes
+that is off the gm output and not held at vcm (a bank waiting for its window,
+the bus, or a group shared with the bus and the ADC capacitor) keeps its charge
+
+    Q = sum (C + Cc) v - sum Cc v_out
+
+so a step of the gm output moves every voltage of the cluster by
+
+    dv = sum Cc dv_out / sum (C + Cc)
+
+The gm output holds still while a cluster shares, so each coupling counts as
+capacitance in the share. A bank's coupling drops out while the bank is on the
+gm output, because both of its plates are then the same node. While one group
+is shared and sampled, the output integrates the other group, so the sample
+carries the output's move over the share. On the extracted core the four top
+plates and the bus of a group couple 8.64 fF a side, against 9.24 pF of
+shared capacitance at tt, so the sample takes about 1e-3 of that move.
+
 With ``GM`` 0.7 mS, ``C_BANK`` 2 pF, ``C_ADC`` 1 pF and nothing else, the
 model gives 17.82 dB at DC, (gm T / C) x 4C / (4C + Cadc), and
 ``tests/test_model.py`` checks this, the four-window sinc at 2.5 MHz, the null
 depth of a known leak, 20 log10(2 pi 40 MHz R C) within 0.5 dB, the refresh
-share as a gain term, and the spur of unequal group-boundary overlaps.
+share as a gain term, and the spur of unequal group-boundary overlaps. It also
+checks the coupled charge against (4 Cc_bank + Cc_bus) dv_out / (4 C + C_BUS +
+C_ADC + 4 Cc_bank + Cc_bus) for a DC input that starts during a group's
+sample, and that the couplings of the extracted core bring the 10 MHz null of
+the tt parameters in the table below from 93.5 to 59.8 dB at the worst phase.
 
 Parameters and the model bench
 ------------------------------
 
 The model bench (``benches/model.py``, row ``model_gain``) runs three block
-decks and the transistors' 1 MHz transient side by side at each corner, all on
-the extracted core, builds the model's parameters from the block decks alone,
-and prints the model's 1 MHz gain less the transistors'.
+decks, one after another, beside the transistors' 1 MHz transient at each
+corner, all on the extracted core. It builds the model's parameters from the
+block decks and the core's netlist alone, and prints the model's 1 MHz gain
+less the transistors'.
 
 =============================  ==========================================
 parameter                      measured by
@@ -67,10 +91,23 @@ OVERLAP, OVERLAP_AB,           ``benches/drivers_timing.sp``: mean of the
 OVERLAP_BA                     NMOS and PMOS gate overlaps over two frames
 RESET_RESIDUE, CLEAR_RESIDUE   memory of the resets and the ADC clear in
                                the bench's own 1 MHz transient
+C_COUPLE_BANK, C_COUPLE_BUS    ``$SIGNOFF_NETLIST``: parasitic capacitors
+                               of the core from each bank top plate
+                               (``xbank_top0_p`` to ``xbank_top7_m``) and
+                               from the share bus (``outp``, ``outm``) to
+                               the gm output of its side (``out_p``,
+                               ``out_m``), less those to the other
+                               side's output, averaged over the 16 top
+                               plates and the two buses; zero on the
+                               schematic core
 =============================  ==========================================
 
+The bench prints each coupling and the spread of the 16 top plates as it reads
+them.
+
 These figures come from ``make model-records`` on the circuits of commit
-497cdbe (extracted core, cmfb, bias and drivers as schematics):
+497cdbe (extracted core, cmfb, bias and drivers as schematics), before the
+model carried the couplings:
 
 ======================  =========  =========  =========
 figure                  tt         ss_cold    ff_hot
@@ -96,22 +133,43 @@ The model reads 0.06 to 0.16 dB above the transistors, inside the 0.3 dB of
 ``model_gain``. The model bench took 3.2 CPU minutes at tt (``signoff sim``
 on the same circuits), most of it in the 1.47 us chain transient.
 
+The model bench at tt on commit 9de94b8 (``signoff sim signoff/aitsinc.toml
+model --corner tt --out build/records/model``, extracted core) read
+``C_COUPLE_BANK`` 1.751 fF, the same on all 16 top plates, and
+``C_COUPLE_BUS`` 1.637 fF on both buses, with nothing to the other side's
+output. Its other parameters agree with the tt column above to the digits
+shown, and it gave ``gain_error_db`` 0.081 dB (model 16.514 dB, transistors
+16.433 dB). The run took 6.6 CPU minutes while other runs shared the machine.
+
 Frequency response and nulls
 ----------------------------
 
-``make model-records`` also runs the model at the tt parameters above for
-tones from 100 kHz to 200 MHz (``build/records/model/records/``). Tones clear
-of the multiples of 5 MHz give the response, and each multiple of 10 MHz,
-which aliases onto DC, gives a null depth by two runs a quarter period apart.
+``make model-records`` also runs the model at the tt parameters for tones
+from 100 kHz to 200 MHz (``build/records/model/records/``). Tones clear of the
+multiples of 5 MHz give the response, and each multiple of 10 MHz, which
+aliases onto DC, gives a null depth by two runs a quarter period apart.
 
-The passband reads 16.56, 16.65, 16.51 and 15.94 dB at 0.1, 0.5, 1 and 2 MHz,
-against 16.71 dB at DC, and falls below the ideal |sinc(4 f T)| by 0.05 dB at
-1 MHz and 0.6 dB at 4 MHz, because the gm output and the share bus carry part
-of one window's charge into the next. The multiples of 10 MHz that are not
-multiples of 40 MHz, which the sum of four windows nulls, lie 94 to 127 dB
-down. The true sinc nulls at 40, 80, 120, 160 and 200 MHz all read 71.2 to
-71.3 dB at the worst phase, where the chain bench on the transistors reads
-70.2 dB at tt (CI run of ``.ci/run`` on commit f7cd1a5, extracted core).
+The figures of this section and the next two come from the records at tt
+alone, made on commit 25fa131 from the parameters of the model bench run above,
+so the model carries the couplings of the extracted core::
+
+    python3 tools/model_records.py --parameters build/records/model/spec/model/tt/model_parameters.json \
+        --corner tt=build/records/model/spec/model/tt/model_parameters.json \
+        --out build/records/model/records --jobs 3
+
+The run took 25 CPU minutes. The passband reads 16.57, 16.65, 16.51 and
+15.94 dB at 0.1, 0.5, 1 and 2 MHz, against 16.71 dB at DC, and falls below the
+ideal |sinc(4 f T)| by 0.05 dB at 1 MHz and 0.6 dB at 4 MHz, because the gm
+output and the share bus carry part of one window's charge into the next.
+These agree within 0.01 dB with the records of commit 497cdbe, made without the
+couplings. The multiples of 10 MHz that are not multiples of 40 MHz, which the
+sum of four windows nulls, lie 59.8 dB (10 MHz) to 91.1 dB down, where the
+records of commit 497cdbe put them 94 to 127 dB down. The true sinc nulls at 40, 80, 120,
+160 and 200 MHz read 67.4, 68.5, 74.5, 71.5 and 71.2 dB at the worst phase,
+against 71.2 to 71.3 dB without the couplings. The chain bench on the
+transistors reads 70.2 dB at 40 MHz at tt (CI run of ``.ci/run`` on commit
+f7cd1a5, extracted core), so the model with the couplings reads the first null
+2.8 dB shallower than the transistors.
 
 Null depth against the output resistance
 ----------------------------------------
@@ -122,17 +180,45 @@ The same records sweep ``R_OUT`` at 40 MHz, with the refresh and without it:
 R_OUT       model         model without   1 / (2 pi 40 MHz R C)
                           refresh
 ==========  ============  ==============  ===========================
-1 Mohm      54.7 dB       54.6 dB         54.1 dB
-10 Mohm     69.7 dB       74.3 dB         74.1 dB
-100 Mohm    71.3 dB       92.9 dB         94.1 dB
-1 Gohm      71.3 dB       104.7 dB        114.1 dB
-10 Gohm     71.3 dB       107.6 dB        134.1 dB
+1 Mohm      54.0 dB       53.9 dB         54.1 dB
+10 Mohm     65.8 dB       69.0 dB         74.1 dB
+100 Mohm    67.3 dB       73.7 dB         94.1 dB
+1 Gohm      67.4 dB       74.2 dB         114.1 dB
+10 Gohm     67.5 dB       74.3 dB         134.1 dB
 ==========  ============  ==============  ===========================
 
-Below about 30 Mohm the leak sets the null as the formula says. At the design's
+At 1 Mohm the leak sets the null as the formula says. At the design's
 1.35 Gohm the null is set by the CMFB set that leaves each window with the
-output's drop across the integrate switch (``doc/null_depth.rst``), 71.3 dB
-against 105 dB without it.
+output's drop across the integrate switch (``doc/null_depth.rst``) together
+with the couplings, 67.4 dB, and by the couplings alone without the refresh,
+74.3 dB. The records of commit 497cdbe, without the couplings, read 71.3 dB
+with the refresh and 105 dB without it.
+
+Decimation nulls by corner
+--------------------------
+
+``make model-records`` also gives the 10 MHz (decimation) and 40 MHz (first)
+nulls with each corner's own parameters in ``decimation_null.csv``, once with
+the couplings and once with both set to zero. Each depth is taken against the
+corner's own 1 MHz amplitude, at the worse of two phases 90 degrees apart
+(``decimation_null_db``, ``null_depth_db``) and at the worst phase, from the
+root of the sum of the squares of the two residues (the same names with
+``_any_phase``), as ``make decimation-null`` measures them on the transistors.
+The datasheet prints them beside the transistors' figures. At tt the run
+above gives:
+
+============================  ==============  =================
+null                          model           model without
+                                              the couplings
+============================  ==============  =================
+10 MHz, worst phase           59.8 dB         93.5 dB
+10 MHz, worse of two phases   60.7 dB         93.8 dB
+40 MHz, worst phase           67.4 dB         71.3 dB
+40 MHz, worse of two phases   68.5 dB         71.4 dB
+============================  ==============  =================
+
+The 10 MHz residues are 123.2 and -60.9 uV at the two phases against a 1 MHz
+amplitude of 133.9 mV. The other corners have not been run with the couplings.
 
 Sequencer skew (case C1)
 ------------------------

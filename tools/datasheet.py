@@ -690,8 +690,9 @@ def model_section(records, folder, run_text, plots):
     lines = ["## Frequency response and nulls (model)", "",
              paragraph(f"These records come from the real-number SystemVerilog model in model/ (run: {run_text}, "
                        f"folder `{folder}`). The model carries the windowed integration with the output leak, the "
-                       "window overlap, the CMFB refresh share, group sharing, incomplete reset, the ADC load and the "
-                       "input high-pass, with parameters from block benches of the transistors."), "",
+                       "window overlap, the CMFB refresh share, group sharing, incomplete reset, the ADC load, the "
+                       "input high-pass and the coupling of the bank top plates and the share bus to the gm outputs, "
+                       "with parameters from block benches of the transistors and the netlist they simulate."), "",
              paragraph(f"The model's gain is {number(low_gain)} dB at {low / 1e6:g} MHz, "
                        f"{number(records['gain_1m_db'])} dB at 1 MHz and {number(high_gain)} dB at {high / 1e6:g} MHz, "
                        f"against {number(ideal[high])} dB for the ideal sinc with the same DC gain. A tone at a "
@@ -711,10 +712,11 @@ def model_section(records, folder, run_text, plots):
 
 def decimation_null_section(nulls, records, options):
     text = ("A tone at a multiple of 10 MHz aliases onto DC at 10 MS/s, where the sum of four windows nulls it, and "
-            "40 MHz is also the first null of each window. Each depth is the tone's residue at the output against an "
-            "equal 1 MHz tone, either at the worst phase, from the root of the sum of the squares of the residues at "
-            "two phases 90 degrees apart, or at the worse of those two phases. The extracted-core and schematic columns "
-            f"are transistor runs of the chain's deck by `make decimation-null` (run: {options.decimation_null_run}, "
+            "40 MHz is the first null of each window as well. Each depth is the tone's residue at the output against "
+            "an equal 1 MHz tone, either at the worst phase, from the root of the sum of the squares of the residues "
+            "at two phases 90 degrees apart, or at the worse of those two phases. The extracted-core and schematic "
+            "columns come from transistor runs of the chain's deck by `make decimation-null` "
+            f"(run: {options.decimation_null_run}, "
             f"file `{nulls['path']}`). The model column comes from the model records (run: {options.records_run}, "
             f"file `{records['folder']}/decimation_null.csv`), whose parameters include the couplings of the bank top "
             "plates and the share bus to the gm outputs in the netlist of the model bench.")

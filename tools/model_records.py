@@ -62,7 +62,8 @@ def null_depth_db(model, frequency, amplitude):
 def corner_nulls(name, parameters, folder):
     """The 10 and 40 MHz nulls of one corner's parameters, with their couplings and without."""
     found = {}
-    for label, changed in (("", parameters), ("_no_coupling", replace(parameters, C_COUPLE_BANK=0.0, C_COUPLE_BUS=0.0))):
+    uncoupled = replace(parameters, C_COUPLE_BANK=0.0, C_COUPLE_BUS=0.0)
+    for label, changed in (("", parameters), ("_no_coupling", uncoupled)):
         model = Model(changed, folder / f"{name}{label}")
         amplitude = 10 ** (tone_gain_db(model, 1e6) / 20) * AMP
         quiet = quiet_level(model)

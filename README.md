@@ -164,13 +164,15 @@ as well). The runs that CI does not make are `make known-answer`, `make
 reset`, `make crossed` and `make model-records`; their results are recorded in
 `doc/`. `make model-records` runs the model bench at the three corners, the
 model's frequency response to 200 MHz, its null depth against the output
-resistance, and the spur of the routed sequencer's skew (`doc/model.rst`).
-`make datasheet DATASHEET_RUN="..." DATASHEET_RECORDS_RUN="..."` writes
-`doc/datasheet.md` and its plots from a finished sign-off run and the model
-records, naming both runs. `make crossed -j 7` runs its
-48 single-bench runs side by side, one `signoff sim` a worker; the last sweep
-(commit 4062328, extracted core) met every row and budget at all eight cases,
-the cmfb and startup benches included (`doc/crossed.rst`).
+resistance, its 10 and 40 MHz nulls at each corner, and the spur of the routed
+sequencer's skew (`doc/model.rst`). `make datasheet DATASHEET_RUN="..."
+DATASHEET_RECORDS_RUN="..." DATASHEET_DECIMATION_NULL_RUN="..."` writes
+`doc/datasheet.md` and its plots from a finished sign-off run, the model
+records and the summary of `make decimation-null`, naming each run. `make
+crossed -j 7` runs its 48 single-bench runs side by side, one `signoff sim` a
+worker; the last sweep (commit 4062328, extracted core) met every row and
+budget at all eight cases, the cmfb and startup benches included
+(`doc/crossed.rst`).
 
 ## Testbenches
 
@@ -189,7 +191,7 @@ the cmfb and startup benches included (`doc/crossed.rst`).
 | reset | deck, `benches/reset.sp` | tone-free run from the release of reset, for every mismatch sample (`make reset`) | about 2 min per sample, estimated from the chain |
 | sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | 2 s |
 | flow | command, `tools/flow_report.py` | the routed sequencer of `make sequencer-flow` (OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5% derate), one OpenROAD session a corner with the flow's parasitics: worst setup and hold slack, route and antenna violations, and the arrivals of the integrate and CMFB outputs | 2 s, after a flow of 100 s wall and 2 CPU minutes in `make all` |
-| model | command, `benches/model.py` | block decks for the model's parameters (`benches/model_parts.sp`, `benches/rout.sp`, `benches/drivers_timing.sp`) beside a 1.47 us chain transient at 1 MHz, then the model in Icarus: the model's 1 MHz gain less the transistors' | 3.2 min |
+| model | command, `benches/model.py` | block decks for the model's parameters (`benches/model_parts.sp`, `benches/rout.sp`, `benches/drivers_timing.sp`) one after another beside a 1.47 us chain transient at 1 MHz, and the couplings to the gm outputs from the netlist, then the model in Icarus: the model's 1 MHz gain less the transistors' | 3.2 min |
 
 The chain's four first transients run side by side, each ngspice process in
 its own folder and on one thread, and the fine rerun follows them, so one chain
