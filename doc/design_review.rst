@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and who worked concrete cases through it by hand.
 A second reading of the plan and the specification added two cases (C1, C2).
 The first cut was then reviewed by simulation, with a further reading of the
-plan's layout and bench sections against the built netlists (V1 to V7).
+plan's layout and bench sections against the built netlists (V1 to V7). The
+landed design was reviewed by a clean-clone run of CI, by reading the netlists,
+the layout script and the documents, and by runs of the chain deck (W1 to W7).
 Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the row says so and the item
 stands in ``signoff/pending``.
@@ -186,16 +188,11 @@ stands in ``signoff/pending``.
      - Medium
      - The overshoot is the recovery's excursion past its settled value, read
        just before every integrate edge, as a percentage of the recovery.
-     - The cmfb row reads 0% at every corner. The planted fault makes the
-       refresh capacitors 2 pF. The set in the loop then couples the gm
-       outputs to pcs_g about as strongly as pcs_g's own gate load, so the
-       loop acts inside each window: after the step the window-end common
-       mode moves once (21 mV at tt) and stays, the bench finds no recovery
-       and gives no figure, and signoff counts the fault as not caught. Larger
-       refresh capacitors up to about 1.2 pF only speed the loop in this
-       CMFB, which has no separate sense capacitors, and overshoot stays near
-       4%. Not built: a fault that makes this loop ring and fail the row with
-       a figure; the fault stays on signoff/pending.
+     - The cmfb row reads 0% at every corner. The plan's planted fault (2 pF
+       refresh sets meant to make the loop ring) rested on a wrong premise,
+       see W1: the bench now reads that fault as a ringing of 11% and a
+       refresh charge of 42% at tt, and the fault is aimed at the refresh
+       charge.
    * - V7
      - Magic may count metal4 over metal3 inside each MIM.
      - Medium
@@ -203,3 +200,67 @@ stands in ``signoff/pending``.
        contact. The top contact is drawn as a 0.32 um strip at the capm edge.
      - ``make layout`` compares each bank's extracted capacitance with its
        device value and fails above 0.5% (0.41% on all 16).
+   * - W1
+     - The planted CMFB fault rests on a wrong premise. The refresh set on
+       the gm outputs couples them to pcs_g all through each window, so no
+       refresh size makes this loop ring. A 2 pF set takes about half of
+       each window's charge, and no locked row reads the gain that this
+       costs.
+     - High
+     - The single channel has three rows of its own, each held by a goal:
+       ``gain_1mhz`` (14.0 to 19.3 dB, which spans the crossed corners from
+       14.47 dB at slow, 1.62 V, 85 C and high capacitance to 18.81 dB at
+       fast, 1.98 V, -40 C and low capacitance), ``refresh_charge`` (at most
+       1% either way) and ``rout_min`` (at least 4 Mohm). The cmfb bench
+       prints its figures whatever the loop does: a loop that corrects inside
+       the window of the step reads 0%, one that rings reads its excursion,
+       and one that runs away reads how far it went past the step's first
+       effect. The CMFB fault is aimed at ``refresh_charge`` and the gm fault
+       at ``rout_min``.
+     - The faults check of the CI sign-off: the CMFB fault reads a refresh
+       charge of 42% at tt and the gm fault an output resistance of
+       0.19 Mohm at tt (``signoff sim`` on patched copies of commit 8003082).
+       The tests of ``tools/cmfb_post.py`` cover the loop that corrects
+       inside the window, the runaway and the slow recovery.
+   * - W2
+     - The scripts are Python, and the specification has them in Tcl.
+     - Medium
+     - Every script in Tcl 8.6 with tcllib and tcltest.
+     - Taken up by later work. Not built yet.
+   * - W3
+     - On a machine of two cores CI would run out of time: the review's
+       clean-clone run took 376 CPU minutes where the reference transient
+       (the first 0.4 us of the chain's tone-free run at tt) takes 74 CPU
+       seconds.
+     - High
+     - The gm fault reads the output resistance in seconds instead of
+       rerunning the chain. The sequencer's clock comes from the pin through
+       its own clock tree, so the drivers' clkbuf_2 is gone from every
+       transient (the reference transient of the present circuit takes 57.2
+       CPU seconds against 79.0 for that of commit d44df0e, one after the
+       other on the same machine). The fine null rerun holds the first five
+       samples and is compared with its coarse run over them. The mismatch
+       runs at reltol 5e-4. The faults rebuild only what their patches touch.
+       Each setting was kept only where its figures agreed with the present
+       ones, as the README's CPU section records.
+     - The README's CPU table and the run of ``.ci/run`` pinned to two cores.
+   * - W4
+     - The README's schematic columns came from the circuits of an earlier
+       commit.
+     - Low
+     - The schematic columns are dropped. The README's results come from one
+       CI run, on the extracted core.
+     - The README names the commit of its results.
+   * - W5
+     - The PMOS current sources and cascodes of the two halves, and the two
+       bias resistors, are mirrored but not interleaved.
+     - Low
+     - Draw them common-centroid and interleaved.
+     - Taken up by a later layout pass. Not built yet.
+   * - W6
+     - The model's testbench reads its plusargs and waits for its stop time
+       in two initial blocks, a race that Verilator loses.
+     - Low
+     - Read the plusargs and wait in one initial block, and run the model in
+       Verilator as well.
+     - Taken up by later work. Not built yet.

@@ -428,3 +428,39 @@ for the whole window. The output then runs ahead of the bank by the signal
 current times that resistance, and the departing CMFB set carries that charge
 away, which is the mechanism of the null residue found on the transistors
 (``doc/null_depth.rst``).
+
+One period of the chain's 1 MHz record
+--------------------------------------
+
+The mismatch bench's 1 MHz record is one coherent period, and the chain's was
+to follow it. On the chain's tt run of commit d44df0e (``signoff sim
+signoff/aitsinc.toml chain --corner tt``, extracted core), the first ten of
+its twenty samples give a gain within 0.002 dB and a spur within 2.3 dB of
+the whole record, but a SINAD of 74.9 dB against 70.7 dB. With ten samples
+the fit of one period leaves less of the AC coupling's start-up transient in
+its residual, so the SINAD reads 4.2 dB high. The chain keeps its two
+periods.
+
+Mismatch settings that saved nothing
+------------------------------------
+
+Two of the five settings tried on mismatch samples 1 and 2 at tt cost time
+instead of saving it. The gear method took longer than the trapezoidal one
+and was stopped after seven CPU minutes a sample, against about 6.7 minutes
+for a whole trapezoidal run. A 500 ps step cap saved 2% of the CPU time and
+moved the spur by 0.7 and 1.1 dB. Raising reltol from 1e-4 to 5e-4 saved 31%
+and moved the spur by at most 0.63 dB and the offset by at most 0.0002 mV, so
+the mismatch bench now runs at 5e-4 (the README's CPU section).
+
+Gm-output coupling inside the integrate switch
+----------------------------------------------
+
+Routing the gm outputs on a shielded metal4 track cut each bank top plate's
+coupling to its gm output from 1.751 to 0.727 fF and the share bus's from
+1.637 fF to nothing that Magic extracts (``make layout`` on commit 5e3a7bd).
+The 0.727 fF that remains is inside the integrate switch: 0.25 fF between
+the facing li1 contact columns of the NMOS, 0.36 fF of the PMOS, and 0.11 fF
+of their metal1, measured by extracting each switch alone. It stays while the
+contacts cover the whole finger, and fewer contacts would raise the switch's
+resistance, so the plan's aim of well under 0.1 fF for each top plate is not
+met (``signoff/pending``).
