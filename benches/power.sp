@@ -1,4 +1,4 @@
-aitsinc power: whole frames with the routed sequencer
+aitsinc power: one whole frame with the routed sequencer
 
 .include spice/aitsinc.spice
 .include build/sequencer/sequencer_routed.spice
@@ -9,7 +9,7 @@ aitsinc power: whole frames with the routed sequencer
 set wr_singlescale
 set wr_vecnames
 save i(vdd)
-tran 50p 0.85u 0 250p
+tran 50p 0.65u 0 250p
 wrdata power.dat i(vdd)
 .endc
 .end
