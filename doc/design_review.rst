@@ -236,11 +236,13 @@ stands in ``signoff/pending``.
      - The gm fault reads the output resistance in seconds instead of
        rerunning the chain. The sequencer's clock comes from the pin through
        its own clock tree, so the drivers' clkbuf_2 is gone from every
-       transient (the reference transient of the present circuit takes 57.2
-       CPU seconds against 79.0 for that of commit d44df0e, one after the
-       other on the same machine). The fine null rerun holds the first five
-       samples and is compared with its coarse run over them. The mismatch
-       runs at reltol 5e-4. The faults rebuild only what their patches touch.
+       transient (without it the reference transient took 57.0 and 61.4 CPU
+       seconds against 78.8 and 81.0 with it, in interleaved runs on the
+       extracted core of commit d44df0e). The fine null rerun holds the first
+       five samples and is compared with its coarse run over them. The
+       mismatch runs at reltol 5e-4. The CMFB fault reruns a short refresh
+       bench instead of the whole cmfb bench, the power bench reads one frame
+       instead of two, and the faults rebuild only what their patches touch.
        Each setting was kept only where its figures agreed with the present
        ones, as the README's CPU section records.
      - The README's CPU table and the run of ``.ci/run`` pinned to two cores.

@@ -13,10 +13,11 @@ known-answer: all
 		'known_error_db <= 1' 'known_error_db >= -1' 'abs coarse_shift_db >= 1' 'abs coarse_own_shift_db >= 1'
 
 # 10 MHz null beside the first at tt and ss_cold, extracted core and schematic, one netlist after the
-# other. Each sim runs its corners one at a time (-j 1) and the bench runs three ngspice processes at
+# other. Each sim runs DECIMATION_JOBS corners at a time and the bench runs three ngspice processes at
 # once. The CPU time and exit status go beside each log, so that a failed sim fails the summary.
 DECIMATION_DIR := $(RECORDS_DIR)/decimation_null
 DECIMATION_CORNERS := tt ss_cold
+DECIMATION_JOBS ?= 1
 
 decimation-null: all
 	@rm -rf $(DECIMATION_DIR)
@@ -25,7 +26,7 @@ decimation-null: all
 		flag=$$([ $$netlist = schematic ] && echo --schematic); \
 		echo "decimation-null: $$netlist netlist"; \
 		/usr/bin/time -q -o $(DECIMATION_DIR)/$$netlist.status -f "user_seconds = %U\nsystem_seconds = %S" \
-			signoff sim $(CONFIG) decimation_null --corner $$(echo $(DECIMATION_CORNERS) | tr ' ' ,) $$flag -j 1 \
+			signoff sim $(CONFIG) decimation_null --corner $$(echo $(DECIMATION_CORNERS) | tr ' ' ,) $$flag -j $(DECIMATION_JOBS) \
 			--out $(DECIMATION_DIR)/$$netlist 2>&1 | tee $(DECIMATION_DIR)/$$netlist.log; \
 		echo "exit_status = $${PIPESTATUS[0]}" >> $(DECIMATION_DIR)/$$netlist.status; \
 	done

@@ -88,6 +88,19 @@ README = """# aitsinc
 """
 
 
+PROJECT = """
+include = "limits.toml"
+
+[[spec]]
+name = "gain_range"
+figure = "chain.gain_db"
+min = 14.0
+max = 19.3
+unit = "dB"
+about = "gain at 1 MHz, the stated range"
+"""
+
+
 def write_values(path, rows):
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},schematic" for row, where, value, unit in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -160,6 +173,8 @@ def inputs_fixture(tmp_path):
     write_records(tmp_path / "records")
     write_nulls(tmp_path / "summary.csv")
     (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "project.toml").write_text(PROJECT)
+    (tmp_path / "core_project.toml").write_text('include = "limits.toml"\n')
     (tmp_path / "README.md").write_text(README)
     (tmp_path / "layout.png").write_bytes(b"\x89PNG")
     return tmp_path
@@ -169,6 +184,7 @@ def arguments(folder, *more):
     return ["--signoff", folder / "aitsinc", "--limits", folder / "limits.toml", "--core-signoff", folder / "core",
             "--core-limits", folder / "limits.toml", "--records", folder / "records", "--readme", folder / "README.md",
             "--layout-png", folder / "layout.png", "--out", folder / "doc" / "datasheet.md", "--no-plots",
+            "--project", folder / "project.toml", "--core-project", folder / "core_project.toml",
             "--run", "test run A", "--records-run", "test records B", "--decimation-null", folder / "summary.csv",
             "--decimation-null-run", "test nulls C", *more]
 
@@ -334,3 +350,18 @@ def test_decimation_null_run_must_be_named(inputs, helpers):
     result = helpers.run("datasheet.py", *more)
     assert result.returncode != 0
     assert "--decimation-null-run must name the run" in result.stderr
+
+
+def test_rows_that_the_configuration_adds(inputs, helpers):
+    write_run(inputs / "own", [*VALUES, ("gain_range", "tt", 16.4, "dB"), ("gain_range", "ff_hot", 14.6, "dB")])
+    result = helpers.run("datasheet.py", *arguments(inputs, "--signoff", inputs / "own"))
+    assert result.returncode == 0, result.stderr
+    text = (inputs / "doc" / "datasheet.md").read_text()
+    assert "| `gain_range` | gain at 1 MHz, the stated range | at least 14 and at most 19.3 | 14.6 (ff_hot) | 16.4 |" in text
+
+
+def test_row_that_the_configuration_gives_again_fails(inputs, helpers):
+    (inputs / "project.toml").write_text(PROJECT + LIMITS[LIMITS.index("[[spec]]"):])
+    result = helpers.run("datasheet.py", *arguments(inputs))
+    assert result.returncode != 0
+    assert "gives rows of" in result.stderr and "again: depth_stretch, gain, power" in result.stderr

@@ -142,17 +142,33 @@ def read_text(path, what):
         raise MeasurementError(f"cannot read {what} {path}: {error.strerror}") from None
 
 
-def read_limits(path):
-    """Corners and rows of a limits file."""
+def read_toml(path, what):
     try:
-        data = tomllib.loads(read_text(path, "the limits file"))
+        return tomllib.loads(read_text(path, what))
     except tomllib.TOMLDecodeError as error:
         raise MeasurementError(f"{path} is not valid TOML: {error}") from None
+
+
+def read_limits(path):
+    """Corners and rows of a limits file."""
+    data = read_toml(path, "the limits file")
     corners = {}
     for number, corner in enumerate(data.get("corner", []), start=1):
         if not all(isinstance(corner.get(key), (int, float)) for key in ("vdd", "temp")) or not corner.get("name"):
             raise MeasurementError(f"{path}: corner {number} needs a name, vdd and temp")
         corners[corner["name"]] = corner
+    limits = read_rows(data, path)
+    if not corners:
+        raise MeasurementError(f"{path} holds no [[corner]] tables")
+    return corners, limits
+
+
+def read_project_rows(path):
+    """The rows that a configuration adds to its included limits, or none where it adds none."""
+    return read_rows(read_toml(path, "the configuration"), path, required=False)
+
+
+def read_rows(data, path, required=True):
     limits, names = [], set()
     for number, row in enumerate(data.get("spec", []), start=1):
         name = row.get("name")
@@ -166,11 +182,9 @@ def read_limits(path):
         limits.append(Limit(name=name, figure=row["figure"], about=row.get("about", ""), unit=row.get("unit", ""),
                             minimum=row.get("min"), maximum=row.get("max"), corners=row.get("corners"),
                             samples=row.get("samples"), stretch=bool(row.get("stretch", False))))
-    if not limits:
+    if required and not limits:
         raise MeasurementError(f"{path} holds no [[spec]] rows")
-    if not corners:
-        raise MeasurementError(f"{path} holds no [[corner]] tables")
-    return corners, limits
+    return limits
 
 
 def read_values(path):
@@ -333,13 +347,19 @@ def read_release(folder):
     return None
 
 
-def load_run(folder, limits_path, text):
+def load_run(folder, limits_path, text, project_path=None):
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasurementError(f"sign-off run folder {folder} does not exist")
     report = read_report(folder / "report.json")
     result = SignoffRun(str(report.get("name") or folder.name), folder, Path(limits_path), text)
     result.corners, limits = read_limits(limits_path)
+    if project_path:
+        own = read_project_rows(project_path)
+        twice = sorted({limit.name for limit in limits} & {limit.name for limit in own})
+        if twice:
+            raise MeasurementError(f"{project_path} gives rows of {limits_path} again: {', '.join(twice)}")
+        limits += own
     values = read_values(folder / "spec" / "values.csv")
     result.verdict = str(report["verdict"])
     result.inputs = report.get("inputs") or {}
@@ -617,7 +637,8 @@ def specification_section(runs, plots):
     main, *others = runs
     every = [summary for signoff_run in runs for summary in signoff_run.summaries]
     limits_names = " and ".join(f"`{signoff_run.limits_path}`" for signoff_run in runs)
-    sources = (f"The table holds every row of {limits_names}. The transistor figures of the sampler come from "
+    sources = (f"The table holds every row of {limits_names}, and the rows that the configurations add to them, "
+               f"which the project holds itself. The transistor figures of the sampler come from "
                f"`signoff run signoff/{main.name}.toml` (run: {main.text}, folder `{main.folder}`), which simulates the "
                "drawn core as extracted from its layout with capacitance only, and cmfb, bias and drivers as schematics.")
     for other in others:
@@ -945,8 +966,10 @@ def main():
                         help="summary of make decimation-null")
     parser.add_argument("--signoff", default="build/signoff/aitsinc", help="sign-off run folder of the sampler")
     parser.add_argument("--limits", default="signoff/aitsinc.limits.toml")
+    parser.add_argument("--project", default="signoff/aitsinc.toml", help="the configuration, for the rows it adds")
     parser.add_argument("--core-signoff", default="build/signoff/core", help="sign-off run folder of the core")
     parser.add_argument("--core-limits", default="signoff/core.limits.toml")
+    parser.add_argument("--core-project", default="signoff/core.toml", help="the core's configuration")
     parser.add_argument("--records", default="build/records/model", help="folder of the model records")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--layout-png", default="doc/core_layout.png")
@@ -960,8 +983,8 @@ def main():
     if not Path(options.layout_png).is_file():
         raise MeasurementError(f"layout picture {options.layout_png} does not exist")
 
-    runs = [load_run(options.signoff, options.limits, options.run),
-            load_run(options.core_signoff, options.core_limits, options.core_run or options.run)]
+    runs = [load_run(options.signoff, options.limits, options.run, options.project),
+            load_run(options.core_signoff, options.core_limits, options.core_run or options.run, options.core_project)]
     records = load_records(options.records)
     records["run"] = options.records_run
     nulls = load_decimation_null(options.decimation_null, records)
