@@ -266,3 +266,24 @@ stands in ``signoff/pending``.
      - Read the plusargs and wait in one initial block, and run the model in
        Verilator as well.
      - Taken up by later work. Not built yet.
+   * - W7
+     - The gm outputs couple into the sampled group: each bank's top plate
+       by 1.751 fF and the share bus by 1.637 fF a side, so a 10 MHz tone,
+       which the sum of four windows should null, read 59.2 dB at the worst
+       phase on the extracted core at tt against 95.5 dB on the schematic.
+     - High
+     - Each gm output runs on a metal4 track over a vss band with vss guard
+       lines, and the integrate and share switches are strapped at their
+       finger ends. The share bus no longer couples to the gm outputs, and
+       each top plate couples 0.727 fF, equal in every bank, nearly all of it
+       in the integrate switch's own li1 contact columns. The aim of well
+       under 0.1 fF a top plate is not met (``signoff/pending``). The model
+       carries the couplings that remain, read from the extracted netlist.
+     - ``make layout`` prints each coupling and fails above 0.75 fF (top
+       plate), 0.05 fF (share bus or the other side) or a 0.01 fF spread in a
+       group. ``make decimation-null`` (``doc/records.rst``): the 10 MHz
+       null at the worst phase reads 67.95 dB at tt and 67.20 dB at ss_cold
+       on the extracted core (59.24 and 58.89 dB before), against 95.88 and
+       93.69 dB on the schematic, and the model gives 67.70 and 65.96 dB.
+       The datasheet gives the transistors' decimation null beside the
+       model's.

@@ -61,8 +61,9 @@ depth of a known leak, 20 log10(2 pi 40 MHz R C) within 0.5 dB, the refresh
 share as a gain term, and the spur of unequal group-boundary overlaps. It also
 checks the coupled charge against (4 Cc_bank + Cc_bus) dv_out / (4 C + C_BUS +
 C_ADC + 4 Cc_bank + Cc_bus) for a DC input that starts during a group's
-sample, and that the couplings of the extracted core bring the 10 MHz null of
-the tt parameters in the table below from 93.5 to 59.8 dB at the worst phase.
+sample, and that the couplings of the layout of commit d44df0e (1.751 fF a top
+plate, 1.637 fF a bus) bring the 10 MHz null of the tt parameters in the
+table below from 93.5 to 59.8 dB at the worst phase.
 
 Parameters and the model bench
 ------------------------------
@@ -133,13 +134,16 @@ The model reads 0.06 to 0.16 dB above the transistors, inside the 0.3 dB of
 ``model_gain``. The model bench took 3.2 CPU minutes at tt (``signoff sim``
 on the same circuits), most of it in the 1.47 us chain transient.
 
-The model bench at tt on commit 9de94b8 (``signoff sim signoff/aitsinc.toml
-model --corner tt --out build/records/model``, extracted core) read
-``C_COUPLE_BANK`` 1.751 fF, the same on all 16 top plates, and
-``C_COUPLE_BUS`` 1.637 fF on both buses, with nothing to the other side's
-output. Its other parameters agree with the tt column above to the digits
-shown, and it gave ``gain_error_db`` 0.081 dB (model 16.514 dB, transistors
-16.433 dB). The run took 6.6 CPU minutes while other runs shared the machine.
+The model bench at tt on commit 9de94b8, on the layout of commit d44df0e,
+read ``C_COUPLE_BANK`` 1.751 fF on all 16 top plates and ``C_COUPLE_BUS``
+1.637 fF on both buses. Since the layout of commit 5e3a7bd routes each gm
+output on a shielded metal4 track, ``make model-records`` on the tree of
+commit 5b9fe6a reads ``C_COUPLE_BANK`` 0.727 fF and ``C_COUPLE_BUS`` zero at
+every corner, with nothing to the other side's output, and gives
+``gain_error_db`` 0.054, 0.032 and 0.075 dB at tt, ss_cold and ff_hot (model
+16.379, 16.950 and 16.208 dB against transistors 16.433, 16.918 and
+16.283 dB). Its other parameters agree with the table above within a few
+percent (the tt bank capacitance reads 2047 fF and the switch 453 ohm).
 
 Frequency response and nulls
 ----------------------------
@@ -149,27 +153,23 @@ from 100 kHz to 200 MHz (``build/records/model/records/``). Tones clear of the
 multiples of 5 MHz give the response, and each multiple of 10 MHz, which
 aliases onto DC, gives a null depth by two runs a quarter period apart.
 
-The figures of this section and the next two come from the records at tt
-alone, made on commit 25fa131 from the parameters of the model bench run above,
-so the model carries the couplings of the extracted core::
+The figures of this section and the next two come from ``make
+model-records`` on the tree of commit 5b9fe6a, whose parameters carry the
+couplings of the present extracted core (the model bench at the three corners,
+then ``tools/model_records.py`` with ``--jobs 4``). The records took 43.1 CPU
+minutes (user and system) with the model bench, while other runs shared the
+machine.
 
-    python3 tools/model_records.py --parameters build/records/model/spec/model/tt/model_parameters.json \
-        --corner tt=build/records/model/spec/model/tt/model_parameters.json \
-        --out build/records/model/records --jobs 3
-
-The run took 25 CPU minutes. The passband reads 16.57, 16.65, 16.51 and
-15.94 dB at 0.1, 0.5, 1 and 2 MHz, against 16.71 dB at DC, and falls below the
-ideal |sinc(4 f T)| by 0.05 dB at 1 MHz and 0.6 dB at 4 MHz, because the gm
-output and the share bus carry part of one window's charge into the next.
-These agree within 0.01 dB with the records of commit 497cdbe, made without the
-couplings. The multiples of 10 MHz that are not multiples of 40 MHz, which the
-sum of four windows nulls, lie 59.8 dB (10 MHz) to 91.1 dB down, where the
-records of commit 497cdbe put them 94 to 127 dB down. The true sinc nulls at 40, 80, 120,
-160 and 200 MHz read 67.4, 68.5, 74.5, 71.5 and 71.2 dB at the worst phase,
-against 71.2 to 71.3 dB without the couplings. The chain bench on the
-transistors reads 70.2 dB at 40 MHz at tt (CI run of ``.ci/run`` on commit
-f7cd1a5, extracted core), so the model with the couplings reads the first null
-2.8 dB shallower than the transistors.
+The passband reads 16.43, 16.52, 16.38 and 15.81 dB at 0.1, 0.5, 1 and 2 MHz,
+against 16.58 dB at DC, and falls below the ideal |sinc(4 f T)| by 0.05 dB at
+1 MHz and 0.59 dB at 4 MHz, because the gm output and the share bus carry
+part of one window's charge into the next. The multiples of 10 MHz that are
+not multiples of 40 MHz, which the sum of four windows nulls, lie 67.7 dB
+(10 MHz) to 97.6 dB down. The true sinc nulls at 40, 80, 120, 160 and
+200 MHz read 70.7, 71.2, 73.4, 72.2 and 72.4 dB at the worst phase. The chain
+bench on the transistors reads 75.0 dB at 40 MHz at tt at the worst phase
+(``make decimation-null`` on the same tree, extracted core), so the model
+reads the first null 4.3 dB shallower than the transistors.
 
 Null depth against the output resistance
 ----------------------------------------
@@ -180,19 +180,20 @@ The same records sweep ``R_OUT`` at 40 MHz, with the refresh and without it:
 R_OUT       model         model without   1 / (2 pi 40 MHz R C)
                           refresh
 ==========  ============  ==============  ===========================
-1 Mohm      54.0 dB       53.9 dB         54.1 dB
-10 Mohm     65.8 dB       69.0 dB         74.1 dB
-100 Mohm    67.3 dB       73.7 dB         94.1 dB
-1 Gohm      67.4 dB       74.2 dB         114.1 dB
-10 Gohm     67.5 dB       74.3 dB         134.1 dB
+1 Mohm      54.5 dB       54.5 dB         54.2 dB
+10 Mohm     68.6 dB       71.8 dB         74.2 dB
+100 Mohm    70.6 dB       80.4 dB         94.2 dB
+1 Gohm      70.7 dB       81.9 dB         114.2 dB
+10 Gohm     70.7 dB       82.0 dB         134.2 dB
 ==========  ============  ==============  ===========================
 
 At 1 Mohm the leak sets the null as the formula says. At the design's
 1.35 Gohm the null is set by the CMFB set that leaves each window with the
 output's drop across the integrate switch (``doc/null_depth.rst``) together
-with the couplings, 67.4 dB, and by the couplings alone without the refresh,
-74.3 dB. The records of commit 497cdbe, without the couplings, read 71.3 dB
-with the refresh and 105 dB without it.
+with the couplings, 70.7 dB, and by the couplings alone without the refresh,
+81.9 dB. With the couplings of the layout of commit d44df0e the same records
+read 67.4 and 74.3 dB, and the records of commit 497cdbe, without any
+coupling, 71.3 and 105 dB.
 
 Decimation nulls by corner
 --------------------------
@@ -204,21 +205,25 @@ corner's own 1 MHz amplitude, at the worse of two phases 90 degrees apart
 (``decimation_null_db``, ``null_depth_db``) and at the worst phase, from the
 root of the sum of the squares of the two residues (the same names with
 ``_any_phase``), as ``make decimation-null`` measures them on the transistors.
-The datasheet prints them beside the transistors' figures. At tt the run
-above gives:
+The datasheet prints them beside the transistors' figures:
 
-============================  ==============  =================
-null                          model           model without
-                                              the couplings
-============================  ==============  =================
-10 MHz, worst phase           59.8 dB         93.5 dB
-10 MHz, worse of two phases   60.7 dB         93.8 dB
-40 MHz, worst phase           67.4 dB         71.3 dB
-40 MHz, worse of two phases   68.5 dB         71.4 dB
-============================  ==============  =================
+============================  =========  =========  =========  ==============
+null                          tt         ss_cold    ff_hot     tt, without
+                                                               the couplings
+============================  =========  =========  =========  ==============
+10 MHz, worst phase           67.7 dB    66.0 dB    66.8 dB    92.9 dB
+10 MHz, worse of two phases   68.5 dB    66.1 dB    67.8 dB    93.2 dB
+40 MHz, worst phase           70.7 dB    54.6 dB    74.1 dB    72.1 dB
+40 MHz, worse of two phases   71.3 dB    54.6 dB    75.4 dB    72.2 dB
+============================  =========  =========  =========  ==============
 
-The 10 MHz residues are 123.2 and -60.9 uV at the two phases against a 1 MHz
-amplitude of 133.9 mV. The other corners have not been run with the couplings.
+At tt the 10 MHz residues are 49.4 and -22.5 uV at the two phases against a
+1 MHz amplitude of 131.8 mV. On the transistors the 10 MHz null reads
+67.95 dB at tt and 67.20 dB at ss_cold at the worst phase (``make
+decimation-null``, ``doc/records.rst``), so the model follows the coupling
+within 0.3 dB at tt and 1.2 dB at ss_cold. With the couplings of the earlier
+layout (1.751 and 1.637 fF) the model gave 59.8 dB at tt against the
+transistors' 59.2 dB.
 
 Sequencer skew (case C1)
 ------------------------

@@ -78,9 +78,37 @@ residues, as the chain's null_depth_db does, and the worst-phase depth takes the
 root of the sum of their squares, as null_depth_any_phase_db does. The first
 null's figures come from the same run and have no fine rerun.
 
-The figures below are from ``make decimation-null`` on commit ff7dc99. In the
-extracted columns the core is the extracted layout and the other blocks are
-schematics, and in the schematic columns every block is a schematic.
+The figures below are from ``make decimation-null DECIMATION_JOBS=2`` on the
+tree of commit 5b9fe6a, whose core layout routes each gm output on a shielded
+metal4 track. In the extracted columns the core is the extracted layout and
+the other blocks are schematics, and in the schematic columns every block is
+a schematic.
+
+===================================  ===========  ===========  ===========  ===========
+figure                               extracted    extracted    schematic    schematic
+                                     tt           ss_cold      tt           ss_cold
+===================================  ===========  ===========  ===========  ===========
+10 MHz null, two phases              68.11 dB     67.21 dB     98.88 dB     96.56 dB
+10 MHz null, worst phase             67.95 dB     67.20 dB     95.88 dB     93.69 dB
+10 MHz residue at 0 degrees          -52.15 uV    -61.16 uV    -1.54 uV     -2.05 uV
+10 MHz residue at 90 degrees         10.11 uV     2.42 uV      -1.54 uV     -2.13 uV
+40 MHz null, two phases              75.66 dB     60.05 dB     80.39 dB     61.97 dB
+40 MHz null, worst phase             74.99 dB     57.32 dB     78.86 dB     59.09 dB
+===================================  ===========  ===========  ===========  ===========
+
+The gm outputs now couple to each top plate by 0.727 fF and to the share bus
+not at all, against 1.751 and 1.637 fF before, and the 10 MHz null at the
+worst phase is 8.7 dB deeper at tt and 8.3 dB deeper at ss_cold than with the
+earlier layout (the table below). The model, which carries the remaining
+couplings, gives 67.70 dB at tt and 65.96 dB at ss_cold (``doc/model.rst``).
+On the schematic the null is 28 dB deeper still, so the remaining coupling,
+which sits in the integrate switches' own contacts, still sets it. The run
+took 54.6 CPU minutes (user and system) for the extracted netlist and 51.1 for
+the schematic.
+
+The earlier figures are from ``make decimation-null`` on commit ff7dc99, whose
+core layout is that of commit d44df0e, and whose drivers still had the clock
+buffer.
 
 ===================================  ===========  ===========  ===========  ===========
 figure                               extracted    extracted    schematic    schematic
