@@ -32,8 +32,8 @@ deep.
 | core | `spice/core.spice`, `layout/core.tcl` | gm, four boost amplifiers and bank_array, drawn as one layout; each boost loop closes above the core |
 | cmfb | `spice/cmfb.spice` | two ping-pong sets of 10 fF refresh capacitors, one of which always senses the gm outputs |
 | bias | `spice/bias.spice` | iref mirrors, gm and current-source replicas, boost references |
-| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: the even and odd window phases from the sequencer's cmfb_1 (one xor2_1 each), one NAND of select and phase per window with a four-buffer overlap, inv_4 line drivers, CMFB break-before-make, clock input buffer |
-| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim and placed and routed on sky130hd with OpenROAD-flow-scripts (`make sequencer-flow`); its integrate outputs only select a window, two clocks away from its edges, and every window edge follows cmfb_1, so both group boundaries are its rising edge; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
+| drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: the even and odd window phases from the sequencer's cmfb_1 (one xor2_1 each), one NAND of select and phase per window with a four-buffer overlap, inv_4 line drivers, CMFB break-before-make |
+| sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim and placed and routed on sky130hd with OpenROAD-flow-scripts (`make sequencer-flow`), whose clock tree takes clk from the pin; the power bench simulates that routed netlist, tree included; its integrate outputs only select a window, two clocks away from its edges, and every window edge follows cmfb_1, so both group boundaries are its rising edge; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
 | aitsinc | `spice/aitsinc.spice` | the top, included by the testbenches |
 | model | `model/aitsinc_model.sv` | real-number SystemVerilog model of the whole sampler for Icarus, with parameters measured by the model bench (`doc/model.rst`) |
 
@@ -94,67 +94,76 @@ signoff/core.toml` on commit 5e3a7bd.
 
 ## Results
 
-The extracted columns are from `signoff run signoff/aitsinc.toml` in a run of
-`.ci/run` on a clean clone of commit f7cd1a5, in which every row simulates the
-extracted core with the other blocks as schematics. The schematic columns are
-from `signoff sim signoff/aitsinc.toml BENCH --corner tt,ss_cold,ff_hot
---schematic` runs on the circuits of commit d153a52, whose drivers took each
-window's edges from its own sequencer output and whose sequencer left the share
-bus open in reset; they have not been repeated on the present drivers. The
-schematic startup figures at tt and ss_cold come from the 1.15 us record of
-that time, and the one at ff_hot from the 1.65 us record now in
-`benches/startup.sp`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below is from `signoff run` on both configurations in one run
+of `.ci/run` on a clean clone of commit 93e4e29, pinned to two cores
+(`taskset -c 0,1`; the CPU section gives its time). Every row simulates the
+drawn core as extracted from its layout, with cmfb, bias and drivers as
+schematics. Both configurations ended `SIGNOFF PASS`, with every planted fault
+caught and every goal met. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The
+schematic columns of earlier versions of this table came from older circuits
+and are dropped.
 
-| row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
-|---|---|---|---|---|---|---|---|---|
-| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 71.3 dB | 69.5 dB | 69.4 dB | 70.7 dB | 68.0 dB | 65.0 dB | chain |
-| null_depth_tt, null_depth: first null, two phases | 56 dB (tt), 50 dB | 76.0 dB | 61.4 dB | 79.8 dB | 70.6 dB | 59.0 dB | 70.8 dB | chain |
-| null depth at the worst phase (no row) | | 74.5 dB | 58.4 dB | 79.0 dB | 70.2 dB | 56.8 dB | 70.6 dB | chain |
-| null_depth_stretch (stretch) | 60 dB | 76.0 dB | 61.4 dB | 79.8 dB | 70.6 dB | 59.0 dB (missed) | 70.8 dB | chain |
-| gain, input to output at 1 MHz (no row) | | 16.6 dB | 17.1 dB | 16.5 dB | 16.4 dB | 16.9 dB | 16.3 dB | chain |
-| interleave_spur, worst of 12 mismatch samples | -50 dBc | not run | | | -57.1 dBc | | | mismatch |
-| offset, input referred, worst of 12 samples | 5 mV | not run | | | 2.34 mV | | | mismatch |
-| boost_ncas_p/m: phase margin | 55 deg | 78.5 deg | 79.8 deg | 78.1 deg | 75.5 deg | 77.1 deg | 75.3 deg | boost |
-| boost_pcas_p/m: phase margin | 55 deg | 71.1 deg | 71.3 deg | 70.6 deg | 66.6 deg | 66.8 deg | 66.0 deg | boost |
-| cmfb_stability: overshoot after a common-mode step | 15% | 0% | 0% | 0% | 0% | 0% | 0% | cmfb |
-| startup: supply ramp end to common mode within 20 mV | 3 us | 0.006 us | 0.156 us | 0.531 us | 0.106 us | 0.156 us | 0.531 us | startup |
-| power, sequencer and drivers included | 2 mW | 0.664 mW | | | 0.691 mW | | | power |
-| noise at 1 MHz (stretch, an estimate from .noise) | 10 nV/rtHz | 17.2 nV/rtHz (missed) | | | 17.4 nV/rtHz (missed) | | | noise |
-| model_gain: model's 1 MHz gain less the transistors' | 0.3 dB | | | | 0.076 dB | 0.160 dB | 0.059 dB | model |
-| sequencer_bench, sequencer_reset | 0 | | | | 0 failures, 0 unknown outputs | | | sequencer |
-| sequencer_setup, sequencer_hold: worst slack, slow and fast Liberty, 5% derate | 0 ns | | | | 0.865 ns, 0.251 ns | | | flow |
-| sequencer_route: route and antenna violations | 0 | | | | 0 | | | flow |
-| core_boost_margin (core configuration): worst of the four loops | 55 deg | | | | 66.6 deg | 66.8 deg | 66.0 deg | boost, `signoff/core.toml` |
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| function_tt, function: SINAD at 10 MS/s, 1 MHz | 40 dB (tt), 34 dB | 69.2 dB | 67.4 dB | 66.4 dB | chain |
+| null_depth_tt, null_depth, null_depth_stretch: first null, two phases | 56 dB (tt), 50 dB; 60 dB (stretch) | 75.7 dB | 60.0 dB | 77.5 dB | chain |
+| first null at the worst phase (no row) |  | 75.0 dB | 57.3 dB | 77.4 dB | chain |
+| gain_1mhz: gain, input to output at 1 MHz (project row and goal) | 14.0 to 19.3 dB | 16.43 dB | 16.92 dB | 16.29 dB | chain |
+| interleave_spur, worst of 12 mismatch samples | -50 dBc | -57.7 dBc (tt sample 11) | | | mismatch |
+| offset, input referred, worst of 12 samples | 5 mV | 1.77 mV (tt sample 12) | | | mismatch |
+| boost_ncas_p/m: phase margin, worse side | 55 deg | 75.5 deg | 77.1 deg | 75.3 deg | boost |
+| boost_pcas_p/m: phase margin, worse side | 55 deg | 66.6 deg | 66.8 deg | 66.0 deg | boost |
+| cmfb_stability: overshoot after a common-mode step | 15% | 0% | 0% | 0% | cmfb |
+| refresh_charge: charge the refresh takes a window, share of a bank's (project row and goal) | 1% either way | 0.69% | 0.81% | 0.66% | refresh |
+| rout_min: lowest gm output resistance over the swing, 100 kHz (project row and goal) | 4 Mohm | 697 Mohm | 588 Mohm | 225 Mohm | rout |
+| startup: supply ramp end to common mode within 20 mV | 3 us | 0.106 us | 0.156 us | 0.531 us | startup |
+| power, sequencer and drivers included | 2 mW | 0.735 mW |  |  | power |
+| noise at 1 MHz (stretch, an estimate from .noise) | 10 nV/rtHz | 17.4 nV/rtHz (missed) |  |  | noise |
+| model_gain: model's 1 MHz gain less the transistors' | 0.3 dB | 0.054 dB | 0.032 dB | 0.075 dB | model |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | | | sequencer |
+| sequencer_setup, sequencer_hold: worst slack, slow and fast Liberty, 5% derate | 0 ns | 0.865 ns, 0.251 ns | | | flow |
+| sequencer_route: route and antenna violations | 0 | 0 | | | flow |
+| core_boost_margin (core configuration): worst of the four loops | 55 deg | 66.6 deg | 66.8 deg | 66.0 deg | boost, `signoff/core.toml` |
 
 The null depth passed the numerical-floor check at every corner: the worse
-phase, rerun with a tenth of the tolerance and half the time step, agreed
-within 1 dB. Margins are quoted on the worst-phase figure, which can read up
-to 3 dB below the locked two-phase one; at ss_cold it reads 56.8 dB against
-the 50 dB limit. The interleave spur and offset rows run 12 fixed-seed
-mismatch samples at tt only. Their worst figures moved from -64.2 dBc and
-1.48 mV in the run on e39e16c to -57.1 dBc and 2.34 mV. The offsets of the same
-sample numbers changed entirely although the gm did not, so the drivers' new
-devices changed the draws of the whole netlist, and the twelve samples are a
-different set; the cause of the worse spur has not been isolated beyond that.
-The sequencer rows come from the flow bench on the routed sequencer of `make
-sequencer-flow` in the same run. A second CI run, on commit 87e386d with the
-same circuits, repeated every row within 0.15 of its unit (SINAD at ff_hot
-65.2 dB, null depth at ff_hot 70.7 dB, worst spur -57.1 dBc). The planted faults of boost_n, the sequencer
-and the gm are caught by the rows named in `signoff/aitsinc.toml`; the CMFB
-fault is not, and stands in `signoff/pending`.
+phase, rerun over its first five samples with a tenth of the tolerance and
+half the time step, agreed within 1 dB with its coarse run over the same
+samples. Margins are quoted on the worst-phase figure, which can read up to
+3 dB below the locked two-phase one. With the gm outputs shielded from the
+sampled nodes the two-phase figure at ss_cold now reaches the 60 dB stretch
+row, by 0.05 dB, and the worst phase reads 57.3 dB there. The interleave spur
+and offset rows run 12 fixed-seed mismatch samples at tt only, now at reltol
+5e-4. The layout of commit 5e3a7bd renumbered the devices, which changed the
+draws of every sample, so their worst figures (-57.7 dBc on sample 11 and 1.77 mV on sample 12) are those
+of a new set of twelve. The sequencer rows come from the flow bench on the
+routed sequencer of `make sequencer-flow` in the same run. The goals hold the
+three project rows: the gain at 1 MHz within the 14.0 to 19.3 dB that the
+datasheet states, the refresh charge within 1% and the output resistance
+above 4 Mohm. The planted faults are aimed at the shortest bench that each
+fails, and each was caught: the boost_n fault by the boost rows (12 to 23
+degrees of margin left), the CMFB fault by the refresh charge (11 to 61% over
+the corners), the gm fault by the output resistance (0.18 to 0.19 Mohm), the
+sequencer fault by its testbench (4 failures), and the layout fault by LVS of
+the core.
 
 Block figures that feed no row, from the same run:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| memory of the bank resets (share of the held value left) | 0.0042% | 0.0085% | 0.0040% | chain |
-| memory of the ADC model's clear | 0.00001% | 0.0057% | 0.00014% | chain |
-| interleave spur without mismatch | -97.3 dBc | -93.0 dBc | -78.5 dBc | chain |
-| CMFB decay a window | 0.921 | 0.915 | 0.934 | cmfb |
-| CMFB refresh charge a window, share of a bank's charge | 0.69% | 0.81% | 0.66% | cmfb |
-| gm gate error at the release of reset | -0.03 mV | -0.32 mV | 0.58 mV | startup |
-| supply current after start-up | 0.310 mA | 0.302 mA | 0.317 mA | startup |
+| memory of the bank resets (share of the held value left) | 0.0017% | 0.0043% | 0.0016% | chain |
+| memory of the ADC model's clear | 0.00001% | 0.00569% | 0.00014% | chain |
+| interleave spur without mismatch | -77.3 dBc | -99.4 dBc | -80.7 dBc | chain |
+| null depth from the second half of the samples, less the whole record's | 0.07 dB | 0.01 dB | 0.89 dB | chain |
+| CMFB decay a window | 0.923 | 0.918 | 0.936 | cmfb |
+| gm gate error at the release of reset | -0.13 mV | -0.29 mV | 0.53 mV | startup |
+| supply current after start-up | 0.309 mA | 0.302 mA | 0.315 mA | startup |
+
+The interleave spur without mismatch read -97.3 dBc at tt before the layout
+of commit 5e3a7bd and -77.3 dBc since, a group gain difference of about 0.03%
+against the 0.3% budget. Its cause has not been isolated; it moves by 20 dB
+between the corners, so part of it may be numerical at the chain's coarse
+tolerance.
 
 The noise table is in `doc/noise.rst`, the cause of the shallow null at ss_cold
 and three attempts at the stretch row in `doc/null_depth.rst`, the crossed corners in
@@ -191,7 +200,8 @@ as well). The runs that CI does not make are `make known-answer`, `make
 decimation-null`, `make reset`, `make crossed` and `make model-records`; their
 results are recorded in `doc/`. `make decimation-null` reads the 10 MHz null of
 the four-window sum beside the first null, at tt and ss_cold, on the extracted
-core and on the schematic, and writes `build/records/decimation_null/summary.csv`. `make model-records` runs the model bench at the three corners, the
+core and on the schematic, and writes
+`build/records/decimation_null/summary.csv`. `make model-records` runs the model bench at the three corners, the
 model's frequency response to 200 MHz, its null depth against the output
 resistance, its 10 and 40 MHz nulls at each corner, and the spur of the routed
 sequencer's skew (`doc/model.rst`). `make datasheet DATASHEET_RUN="..."
@@ -201,58 +211,91 @@ records and the summary of `make decimation-null`, naming each run. `make
 crossed -j 7` runs its 48 single-bench runs side by side, one `signoff sim` a
 worker; the last sweep (commit 4062328, extracted core) met every row and
 budget at all eight cases, the cmfb and startup benches included
-(`doc/crossed.rst`).
+(`doc/crossed.rst`). `make cpu-times -j 4` runs each sign-off bench at the
+corners of its rows, one `signoff sim` call a bench, and prints the user,
+system and wall seconds of each (the CPU time section below).
 
 ## Testbenches
 
-| bench | kind | what it runs | CPU time at tt |
+| bench | kind | what it runs | rows |
 |---|---|---|---|
-| chain | command, `benches/chain.py` | tone-free, 40 MHz at two phases a quarter period apart and 1 MHz side by side, then the worse 40 MHz phase again with a tenth of the tolerance and half the time step | 16 min (drivers of e39e16c) |
-| mismatch | deck, `benches/mismatch.sp` | 1 MHz tone, ten output samples, once for each mismatch sample | 3.6 min per sample (schematic core) |
-| cmfb | deck, `benches/cmfb.sp` | 8 uA common-mode step into each gm output with the switched-capacitor loop closed by its real phases | 2.7 min |
-| startup | command, `benches/startup.py` | supply ramp from zero in 200 ns, clocks running, rst_n released 0.4 us after the ramp | 2.9 min |
-| boost | deck, `benches/boost.sp` | loop gain of the four boost loops by Tian's method, each broken at its pin pair above the core | 7 s |
-| power | deck, `benches/power.sp` | two whole frames with the synthesised sequencer at transistor level | 5.6 min (schematic core) |
-| noise | deck, `benches/noise.sp` | .noise with bank 0 integrating and noiseless 1 kohm loads, and a table of the largest contributions | 3 s |
-| rout | deck, `benches/rout.sp` | gm output resistance with every bank switch open | 4 s |
-| drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | 23 s |
-| known_answer | command, `benches/known_answer.py` | the null records with and without a known leak, and again with a coarse step (`make known-answer`) | 22 min (schematic core) |
-| reset | deck, `benches/reset.sp` | tone-free run from the release of reset, for every mismatch sample (`make reset`) | about 2 min per sample, estimated from the chain |
-| sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | 2 s |
-| flow | command, `tools/flow_report.py` | the routed sequencer of `make sequencer-flow` (OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5% derate), one OpenROAD session a corner with the flow's parasitics: worst setup and hold slack, route and antenna violations, and the arrivals of the integrate and CMFB outputs | 2 s, after a flow of 100 s wall and 2 CPU minutes in `make all` |
-| model | command, `benches/model.py` | block decks for the model's parameters (`benches/model_parts.sp`, `benches/rout.sp`, `benches/drivers_timing.sp`) one after another beside a 1.47 us chain transient at 1 MHz, and the couplings to the gm outputs from the netlist, then the model in Icarus: the model's 1 MHz gain less the transistors' | 3.2 min |
+| chain | command, `benches/chain.py` | tone-free, 40 MHz at two phases a quarter period apart and 1 MHz side by side, then the worse 40 MHz phase again over its first five samples with a tenth of the tolerance and half the time step | function_tt, function, null_depth_tt, null_depth, null_depth_stretch, gain_1mhz |
+| mismatch | deck, `benches/mismatch.sp` | 1 MHz tone, ten output samples, once for each mismatch sample, at reltol 5e-4 | interleave_spur, offset |
+| cmfb | deck, `benches/cmfb.sp` on `benches/cmfb_fixture.spice` | 8 uA common-mode step into each gm output with the switched-capacitor loop closed by its real phases | cmfb_stability |
+| refresh | deck, `benches/refresh.sp` on the same fixture | the windows before any step, 0.335 us: the differential charge that the refresh takes from a bank | refresh_charge |
+| startup | command, `benches/startup.py` | supply ramp from zero in 200 ns, clocks running, rst_n released 0.4 us after the ramp | startup |
+| boost | deck, `benches/boost.sp` | loop gain of the four boost loops by Tian's method, each broken at its pin pair above the core | boost_ncas_p/m, boost_pcas_p/m |
+| power | deck, `benches/power.sp` | one whole frame after the first with the routed sequencer, clock tree included, at transistor level | power |
+| noise | deck, `benches/noise.sp` | .noise with bank 0 integrating and noiseless 1 kohm loads, and a table of the largest contributions | noise |
+| rout | deck, `benches/rout.sp` | gm output resistance with every bank switch open, over the swing | rout_min |
+| model | command, `benches/model.py` | block decks for the model's parameters (`benches/model_parts.sp`, `benches/rout.sp`, `benches/drivers_timing.sp`) one after another beside a 1.47 us chain transient at 1 MHz, and the couplings to the gm outputs from the netlist, then the model in Icarus: the model's 1 MHz gain less the transistors' | model_gain |
+| sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | sequencer_bench, sequencer_reset |
+| flow | command, `tools/flow_report.py` | the routed sequencer of `make sequencer-flow` (OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5% derate), one OpenROAD session a corner with the flow's parasitics: worst setup and hold slack, route and antenna violations, and the arrivals of the integrate and CMFB outputs | sequencer_setup, sequencer_hold, sequencer_route |
+| boost (core) | deck, `benches/core_boost.sp` | the same loops on the core configuration | core_boost_margin |
+| drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | none; feeds the model |
+| known_answer, decimation_null, reset | commands and deck | recorded runs outside CI (`make known-answer`, `make decimation-null`, `make reset`), see `doc/records.rst` | none |
 
-The chain's four first transients run side by side, each ngspice process in
-its own folder and on one thread, and the fine rerun follows them, so one chain
-corner took 7 to 9 minutes of wall time here. The
-mismatch record is one coherent period of the 1 MHz tone, ten output samples.
-Two samples simulated with two periods and with one gave spurs of -77.5 and
--75.5 dBc against -77.4 and -75.0 dBc, and offsets of 0.252 and 0.581 mV
-against 0.254 and 0.584 mV, at a third less CPU time; with the tolerance raised
-to 1e-3 the second sample's spur moved by 5 dB, so the tolerance stays at 1e-4.
-The drawn core's fingers are merged into one device each, which cut a 0.6 us
-chain transient from 51.7 to 34.5 CPU seconds. Raising the step cap to 250 ps
-would save another 40% of a chain transient, and a trtol of 7 another 25%,
-but a 250 ps cap moved the ff_hot null residue by 30%, and a trtol of 7 with
-a 200 ps cap scattered the window edges by up to 90 ps, so both stay as they
-are (see the design failures).
+### CPU time
 
-The CPU times above are user times from `/usr/bin/time` on single `signoff sim`
-runs with the drawn core extracted unless the table says otherwise, measured
-while other runs shared the machine, so they read high. The cmfb, startup,
-model and drivers_timing times are from runs on the circuits of commit 497cdbe;
-the others come from earlier drivers, as marked, and were not measured again. The whole `.ci/run` on
-8 cores, with the extracted core, both configurations and their planted faults,
-took 120 CPU minutes (user and system) and 23 minutes on commit e39e16c, and
-174 CPU minutes and 33 minutes on commit f7cd1a5, and 164 CPU minutes and 31
-minutes on commit 87e386d, each with nothing beside it.
-The later runs add the model bench (about 3.5 CPU minutes a corner), the
-planted gm fault, which runs the chain at tt, and the sequencer's flow in
-every build, and the drivers' window logic makes a chain transient about 17%
-longer (40.9 against 35.0 CPU seconds for the first 0.4 us). That is 4 to 14 CPU
-minutes over the 160 that the design review set, so that a machine of 2 cores
-stays inside CI's 120 minutes; such a machine needs about 87 minutes for the
-simulations alone, and has not been tried.
+The run is measured in units of one reference transient: the first 0.4 us
+of the chain's tone-free transient at tt, one ngspice process on one thread,
+on the circuits of commit d44df0e (those of commit 87e386d) with the drawn
+core extracted. On the machine of the runs below it took 78.8 and 81.0 CPU
+seconds (user and system) in two runs, so a unit here is 80 CPU seconds. A
+machine of the faster kind takes about 41 seconds. The bound is 160 units
+for both configurations with their faults, so that `.ci/run` on two cores
+stays inside CI's 120 minutes on the slower kind.
+
+| bench | runs | CPU minutes | units |
+|---|---|---|---|
+| chain | 3 corners, 5 transients each | 69.7 | 52.3 |
+| mismatch | 12 samples at tt | 57.5 | 43.1 |
+| model | 3 corners | 16.2 | 12.1 |
+| cmfb | 3 corners | 14.5 | 10.9 |
+| startup | 3 corners | 14.2 | 10.6 |
+| power | tt | 14.6 | 10.9 |
+| refresh | 3 corners | 3.2 | 2.4 |
+| boost, core boost, rout, noise | 3, 3, 3 and 1 corners | 1.6 | 1.2 |
+| sequencer, flow | once | 0.1 | 0.1 |
+| fault of boost_n | the four boost rows at 3 corners, and the layout rebuilt | 0.7 | 0.5 |
+| fault of the CMFB | the refresh row at 3 corners | 3.2 | 2.4 |
+| fault of the gm | the rout row at 3 corners, and the layout rebuilt | 0.5 | 0.4 |
+| faults of the sequencer and the layout | the testbench rebuilt and run; the layout rebuilt and matched by LVS | 0.5 | 0.4 |
+| **benches and faults** | | **196.5** | **147.4** |
+
+Each bench's time is the user and system time of one `signoff sim` call
+over the corners (or samples) of its rows, from `make cpu-times` on commit
+38e32f0, which has the present circuits; the power and refresh benches are
+from `signoff sim` runs on commit 93e4e29. Each such call also extracts and
+matches the core itself, which `signoff run` does once. A fault costs its
+row's bench at the row's corners and the build of what its patch touches
+(about 10 CPU seconds for the layout). The run of `.ci/run` that made the results above, on a clean clone of commit
+93e4e29 with an empty HOME and pinned to two cores (`taskset -c 0,1`), took
+104.4 minutes of wall time and 200.7 CPU minutes, build and tests included.
+Its two `signoff run` calls took 194.6 CPU minutes, 146 units, against the
+bound of 160. The reference transient takes 80 CPU seconds on this machine
+against 41 on the faster kind, so the same run would take about 54 minutes
+there, inside the 60 that leave room for the slower kind. The other six cores
+ran other simulations throughout, so these times read high. The same run on
+commit 38e32f0, before the refresh bench and the one-frame power record,
+took 118.5 minutes and 205.9 CPU minutes of sign-off (154 units), with its
+faults at 849 seconds of wall time against 182.
+
+The cuts that brought the run here were each checked on the same runs before
+they were kept:
+
+| change | comparison | figures | CPU saved |
+|---|---|---|---|
+| sequencer clocked from the pin through its own clock tree, the drivers' clkbuf_2 removed | reference transient with and without the buffer; the chain at tt on commit e95294f against d44df0e | the gain stayed at 16.435 dB; the null depth (75.7 against 70.6 dB) and SINAD (69.2 against 70.7 dB) moved with the layout of commit 5e3a7bd, which came in at the same time | 28% of every transient (57.0 and 61.4 against 78.8 and 81.0 s) |
+| gm fault read by the rout row instead of the chain at tt | | 0.19 Mohm against the 4 Mohm bound | about 25 units |
+| fine null rerun over the first five of the ten null samples | chain at tt, commit d44df0e: the fine rerun against its coarse run over ten samples and over five | 0.091 and 0.090 dB apart (the check allows 1 dB) | a third of the fine rerun |
+| mismatch at reltol 5e-4 instead of 1e-4 | samples 1 and 2 at tt, commit 38e32f0 | spur -62.91 and -63.57 against -63.46 and -64.19 dBc, offset 0.4593 and 1.1550 against 0.4591 and 1.1552 mV (1 dB and 2% allowed) | 31% of each sample |
+| CMFB fault on a 0.335 us refresh bench instead of the whole cmfb bench | refresh against cmfb at the three corners | 0.6939, 0.8104, 0.6601% against 0.6939, 0.8067, 0.6601% (the refresh bench reads one window more at ss_cold) | 6 units, net of the refresh row's own runs |
+| power over one frame instead of two | the same power record of commit b80dd0c | 0.7354 against 0.7352 mW | a quarter of the power bench |
+
+Three cuts were tried and dropped. The chain's 1 MHz record of one period
+read a SINAD 4.2 dB above that of two periods, and the mismatch run with a
+500 ps step cap or the gear method saved nothing (see the design failures).
 
 Every tone starts at its peak at 240 ns and is zero in the operating point.
 Reset is released at 203 ns and the first frame starts on the next rising clock

@@ -61,18 +61,19 @@ The sign-off rows are judged at these corners, which span the supply and tempera
 | ff_hot | ff | 1.98 V | 85 C | low R, low C |
 
 While rst_n is low, every bank is held at vcm and the switches across the input bias resistors are
-closed, which bypasses the input high-pass during start-up. In the startup run at tt (run: CI run of
-.ci/run on a clean clone of commit f7cd1a5) the supply ramp ends at 200 ns and rst_n is released
-0.40 us later, with the clock running.
+closed, which bypasses the input high-pass during start-up. In the startup run at tt (run: run of
+.ci/run on a clean clone of commit 93e4e29, pinned to two cores) the supply ramp ends at 200 ns and
+rst_n is released 0.40 us later, with the clock running.
 
 ## Specifications
 
-The table holds every row of `signoff/aitsinc.limits.toml` and `signoff/core.limits.toml`. The
-transistor figures of the sampler come from `signoff run signoff/aitsinc.toml` (run: CI run of
-.ci/run on a clean clone of commit f7cd1a5, folder `build/signoff/aitsinc`), which simulates the
-drawn core as extracted from its layout with capacitance only, and cmfb, bias and drivers as
-schematics. The rows of the core configuration come from `signoff run signoff/core.toml` (run: CI
-run of .ci/run on a clean clone of commit f7cd1a5, folder `build/signoff/core`).
+The table holds every row of `signoff/aitsinc.limits.toml` and `signoff/core.limits.toml`, and the
+rows that the configurations add to them, which the project holds itself. The transistor figures of
+the sampler come from `signoff run signoff/aitsinc.toml` (run: run of .ci/run on a clean clone of
+commit 93e4e29, pinned to two cores, folder `build/signoff/aitsinc`), which simulates the drawn core
+as extracted from its layout with capacitance only, and cmfb, bias and drivers as schematics. The
+rows of the core configuration come from `signoff run signoff/core.toml` (run: run of .ci/run on a
+clean clone of commit 93e4e29, pinned to two cores, folder `build/signoff/core`).
 
 Min and max are taken over the corners of each row, with the corner that gave them, and typical is
 the tt value. The mismatch rows run fixed-seed samples at tt, so their min and max span the samples
@@ -82,97 +83,124 @@ gates nothing.
 
 | row | what it is | limit | min | typical (tt) | max | unit | view | status |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt` | SINAD of the 10 MS/s output for a 1 MHz input tone, whole chain on transistors | at least 40 (tt) |  | 70.71 |  | dB | extracted core | met |
-| `function` | SINAD of the 10 MS/s output for a 1 MHz input tone, whole chain on transistors, every corner | at least 34 | 65.02 (ff_hot) | 70.71 | 70.71 (tt) | dB | extracted core | met |
-| `null_depth_tt` | 40 MHz tone aliased to DC against an equal 1 MHz tone, worst of two phases 90 degrees apart | at least 56 (tt) |  | 70.57 |  | dB | extracted core | met |
-| `null_depth` | 40 MHz tone aliased to DC against an equal 1 MHz tone, worst of two phases, every corner | at least 50 | 58.97 (ss_cold) | 70.57 | 70.8 (ff_hot) | dB | extracted core | met |
-| `null_depth_stretch` | stretch: first null depth at every corner | at least 60, stretch | 58.97 (ss_cold) | 70.57 | 70.8 (ff_hot) | dB | extracted core | stretch missed |
-| `interleave_spur` | 4 MHz group interleave spur for a 1 MHz tone at the 10 MS/s output, worst sample | at most -50 (tt) | -84.01 (sample 10) | worst -57.11 (sample 11) of 12 | -57.11 (sample 11) | dBc | extracted core | met |
-| `offset` | magnitude of the input-referred differential offset, untrimmed, worst sample | at most 5 (tt) | 0.03778 (sample 10) | worst 2.34 (sample 5) of 12 | 2.34 (sample 5) | mV | extracted core | met |
+| `function_tt` | SINAD of the 10 MS/s output for a 1 MHz input tone, whole chain on transistors | at least 40 (tt) |  | 69.19 |  | dB | extracted core | met |
+| `function` | SINAD of the 10 MS/s output for a 1 MHz input tone, whole chain on transistors, every corner | at least 34 | 66.39 (ff_hot) | 69.19 | 69.19 (tt) | dB | extracted core | met |
+| `null_depth_tt` | 40 MHz tone aliased to DC against an equal 1 MHz tone, worst of two phases 90 degrees apart | at least 56 (tt) |  | 75.66 |  | dB | extracted core | met |
+| `null_depth` | 40 MHz tone aliased to DC against an equal 1 MHz tone, worst of two phases, every corner | at least 50 | 60.05 (ss_cold) | 75.66 | 77.53 (ff_hot) | dB | extracted core | met |
+| `null_depth_stretch` | stretch: first null depth at every corner | at least 60, stretch | 60.05 (ss_cold) | 75.66 | 77.53 (ff_hot) | dB | extracted core | met |
+| `interleave_spur` | 4 MHz group interleave spur for a 1 MHz tone at the 10 MS/s output, worst sample | at most -50 (tt) | -81.69 (sample 6) | worst -57.74 (sample 11) of 12 | -57.74 (sample 11) | dBc | extracted core | met |
+| `offset` | magnitude of the input-referred differential offset, untrimmed, worst sample | at most 5 (tt) | 0.04362 (sample 7) | worst 1.774 (sample 12) of 12 | 1.774 (sample 12) | mV | extracted core | met |
 | `boost_ncas_p` | phase margin, NMOS-cascode boost loop, positive side | at least 55 | 75.31 (ff_hot) | 75.53 | 77.12 (ss_cold) | deg | extracted core | met |
 | `boost_ncas_m` | phase margin, NMOS-cascode boost loop, negative side | at least 55 | 75.29 (ff_hot) | 75.5 | 77.1 (ss_cold) | deg | extracted core | met |
-| `boost_pcas_p` | phase margin, PMOS-cascode boost loop, positive side | at least 55 | 66.04 (ff_hot) | 66.63 | 66.83 (ss_cold) | deg | extracted core | met |
+| `boost_pcas_p` | phase margin, PMOS-cascode boost loop, positive side | at least 55 | 66.04 (ff_hot) | 66.63 | 66.84 (ss_cold) | deg | extracted core | met |
 | `boost_pcas_m` | phase margin, PMOS-cascode boost loop, negative side | at least 55 | 66.07 (ff_hot) | 66.66 | 66.87 (ss_cold) | deg | extracted core | met |
 | `cmfb_stability` | overshoot of the output common mode after a common-mode current step, switched-capacitor loop closed | at most 15 | 0 (tt) | 0 | 0 (tt) | % | extracted core | met |
-| `startup` | from the supply ramp's end to the output common mode held within 20 mV of its final value, clocks running | at most 3 | 0.1064 (tt) | 0.1064 | 0.5313 (ff_hot) | us | extracted core | met |
-| `power` | supply power at the typical corner, sequencer and switch drivers included, from a transient | at most 2 (tt) |  | 0.6908 |  | mW | extracted core | met |
-| `model_gain` | magnitude of the model's passband gain at 1 MHz minus the transistors', at the same corner | at most 0.3 | 0.05851 (ff_hot) | 0.07606 | 0.1598 (ss_cold) | dB | model against the extracted core | met |
+| `startup` | from the supply ramp's end to the output common mode held within 20 mV of its final value, clocks running | at most 3 | 0.1063 (tt) | 0.1063 | 0.5313 (ff_hot) | us | extracted core | met |
+| `power` | supply power at the typical corner, sequencer and switch drivers included, from a transient | at most 2 (tt) |  | 0.7354 |  | mW | extracted core | met |
+| `model_gain` | magnitude of the model's passband gain at 1 MHz minus the transistors', at the same corner | at most 0.3 | 0.03232 (ss_cold) | 0.0542 | 0.07516 (ff_hot) | dB | model against the extracted core | met |
 | `sequencer_bench` | self-checking bench failures around the sequencer | at most 0 (tt) |  | 0 |  |  | logic | met |
 | `sequencer_reset` | outputs left unknown after reset, Icarus | at most 0 (tt) |  | 0 |  |  | logic | met |
 | `sequencer_setup` | worst setup slack at the slow and fast corners, 5% derate | at least 0 (tt) |  | 0.8649 |  | ns | flow | met |
 | `sequencer_hold` | worst hold slack at the slow and fast corners, 5% derate | at least 0 (tt) |  | 0.2513 |  | ns | flow | met |
 | `sequencer_route` | detailed-route DRC and antenna violations | at most 0 (tt) |  | 0 |  |  | flow | met |
 | `noise` | input-referred noise at 1 MHz, an estimate from .noise with the integrate path held on | at most 10 (tt), stretch |  | 17.38 |  | nV/rtHz | extracted core | stretch missed |
-| `core_boost_margin` | worst phase margin of the four gain-boost loops, each broken at its pin pair above the extracted core, every corner | at least 55 | 66.04 (ff_hot) | 66.63 | 66.83 (ss_cold) | deg | extracted core | met |
+| `gain_1mhz` | gain at 1 MHz, input to the 10 MS/s output, whole chain on transistors | at least 14 and at most 19.3 | 16.29 (ff_hot) | 16.43 | 16.92 (ss_cold) | dB | extracted core | met |
+| `refresh_charge` | differential charge that the CMFB refresh takes from a bank in a window, share of the bank's charge | at least -1 and at most 1 | 0.6601 (ff_hot) | 0.6939 | 0.8104 (ss_cold) | % | extracted core | met |
+| `rout_min` | lowest gm output resistance at 100 kHz over the output swing, both halves together | at least 4 | 225 (ff_hot) | 696.8 | 696.8 (tt) | Mohm | extracted core | met |
+| `core_boost_margin` | worst phase margin of the four gain-boost loops, each broken at its pin pair above the extracted core, every corner | at least 55 | 66.04 (ff_hot) | 66.63 | 66.84 (ss_cold) | deg | extracted core | met |
 
 The noise row is an estimate from an ngspice .noise analysis with the integrate path held on, not a
 measurement of the sampled output.
 
-The verdict of the aitsinc run is OPEN, so everything that failed is on the list of open items
-(signoff/pending). The verdict of the core run is PASS, so every check passed. Both runs simulated
-the same extracted netlist (SHA-256 4fe0b655ebc1).
+The verdict of the aitsinc run is PASS, so every check passed. The verdict of the core run is PASS,
+so every check passed. Both runs simulated the same extracted netlist (SHA-256 ecca07a22ade).
 
 ### Chain figures without a row
 
-The chain bench prints these beside its rows, in the same run (run: CI run of .ci/run on a clean
-clone of commit f7cd1a5, extracted core). The null depth rows take the worse of two tone phases 90
-degrees apart. The worst-phase figure combines both and can read up to 3 dB lower, so quote margins
-on it.
+The chain bench prints these beside its rows, in the same run (run: run of .ci/run on a clean clone
+of commit 93e4e29, pinned to two cores, extracted core). The null depth rows take the worse of two
+tone phases 90 degrees apart. The worst-phase figure combines both and can read up to 3 dB lower, so
+quote margins on it.
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
 | gain, input to output at 1 MHz | 16.43 | 16.92 | 16.29 | dB |
-| first null depth at the worst phase | 70.18 | 56.78 | 70.6 | dB |
+| first null depth at the worst phase | 74.99 | 57.32 | 77.44 | dB |
 
-![First null depth by corner, extracted core, run: CI run of .ci/run on a clean clone of commit f7cd1a5](datasheet_null_depth.png)
+![First null depth by corner, extracted core, run: run of .ci/run on a clean clone of commit 93e4e29, pinned to two cores](datasheet_null_depth.png)
 
-![SINAD by corner, extracted core, run: CI run of .ci/run on a clean clone of commit f7cd1a5](datasheet_sinad.png)
+![SINAD by corner, extracted core, run: run of .ci/run on a clean clone of commit 93e4e29, pinned to two cores](datasheet_sinad.png)
 
 ## Frequency response and nulls (model)
 
 These records come from the real-number SystemVerilog model in model/ (run: make model-records on
-the circuits of commit 497cdbe, tt model parameters, folder `build/records/model/records`). The
-model carries the windowed integration with the output leak, the window overlap, the CMFB refresh
-share, group sharing, incomplete reset, the ADC load and the input high-pass, with parameters from
-block benches of the transistors.
+the tree of commit 5b9fe6a, folder `build/records/model/records`). The model carries the windowed
+integration with the output leak, the window overlap, the CMFB refresh share, group sharing,
+incomplete reset, the ADC load, the input high-pass and the coupling of the bank top plates and the
+share bus to the gm outputs, with parameters from block benches of the transistors and the netlist
+they simulate.
 
-The model's gain is 16.56 dB at 0.1 MHz, 16.51 dB at 1 MHz and 13.7 dB at 4 MHz, against 14.29 dB
+The model's gain is 16.43 dB at 0.1 MHz, 16.38 dB at 1 MHz and 13.57 dB at 4 MHz, against 14.15 dB
 for the ideal sinc with the same DC gain. A tone at a multiple of 10 MHz aliases onto DC, and its
 depth is its residue at the worst phase against an equal 1 MHz tone. The level in the table is the
 gain at 1 MHz less the depth, as drawn in the plot.
 
-![Frequency response, model, run: make model-records on the circuits of commit 497cdbe, tt model parameters](datasheet_response.png)
+![Frequency response, model, run: make model-records on the tree of commit 5b9fe6a](datasheet_response.png)
 
 | null | depth (dB) | level (dB) |
 |---|---|---|
-| 10 MHz | 93.47 | -76.96 |
-| 20 MHz | 96.77 | -80.26 |
-| 30 MHz | 99.96 | -83.45 |
-| 40 MHz | 71.26 | -54.75 |
-| 50 MHz | 108 | -91.44 |
-| 60 MHz | 103.4 | -86.92 |
-| 70 MHz | 111.6 | -95.11 |
-| 80 MHz | 71.16 | -54.65 |
-| 90 MHz | 106.8 | -90.31 |
-| 100 MHz | 112.8 | -96.32 |
-| 110 MHz | 105.5 | -89.02 |
-| 120 MHz | 71.27 | -54.76 |
-| 130 MHz | 113.4 | -96.89 |
-| 140 MHz | 107.5 | -90.94 |
-| 150 MHz | 120.7 | -104.2 |
-| 160 MHz | 71.19 | -54.68 |
-| 170 MHz | 110.3 | -93.76 |
-| 180 MHz | 126.7 | -110.2 |
-| 190 MHz | 107.9 | -91.4 |
-| 200 MHz | 71.32 | -54.81 |
+| 10 MHz | 67.7 | -51.32 |
+| 20 MHz | 80.39 | -64.01 |
+| 30 MHz | 72.9 | -56.52 |
+| 40 MHz | 70.7 | -54.33 |
+| 50 MHz | 84.11 | -67.74 |
+| 60 MHz | 83.21 | -66.84 |
+| 70 MHz | 88.11 | -71.73 |
+| 80 MHz | 71.19 | -54.82 |
+| 90 MHz | 90.7 | -74.32 |
+| 100 MHz | 87.45 | -71.07 |
+| 110 MHz | 87.67 | -71.29 |
+| 120 MHz | 73.42 | -57.04 |
+| 130 MHz | 84.89 | -68.51 |
+| 140 MHz | 94.7 | -78.32 |
+| 150 MHz | 93.72 | -77.34 |
+| 160 MHz | 72.2 | -55.82 |
+| 170 MHz | 87.89 | -71.51 |
+| 180 MHz | 97.63 | -81.25 |
+| 190 MHz | 87.77 | -71.39 |
+| 200 MHz | 72.39 | -56.02 |
 
 While the leak through the gm's low-frequency output resistance R dominates, the first null depth
-follows 20 log10(2 pi 40 MHz R C), with C the model's bank capacitance (2.01 pF). At 1 Mohm the
-model reads 54.67 dB against 54.08 dB by the formula. At 10 Gohm it reads 71.26 dB with the CMFB
-refresh and 107.6 dB without it, against 134.1 dB by the formula. From 30 Mohm up, the depth with
+follows 20 log10(2 pi 40 MHz R C), with C the model's bank capacitance (2.05 pF). At 1 Mohm the
+model reads 54.55 dB against 54.23 dB by the formula. At 10 Gohm it reads 70.71 dB with the CMFB
+refresh and 82.02 dB without it, against 134.2 dB by the formula. From 30 Mohm up, the depth with
 the refresh stays within 1 dB of that value, so the leak no longer sets it there.
 
-![Null depth against output resistance, model, run: make model-records on the circuits of commit 497cdbe, tt model parameters](datasheet_rout.png)
+![Null depth against output resistance, model, run: make model-records on the tree of commit 5b9fe6a](datasheet_rout.png)
+
+## Decimation nulls (transistors and model)
+
+A tone at a multiple of 10 MHz aliases onto DC at 10 MS/s, where the sum of four windows nulls it,
+and 40 MHz is the first null of each window as well. Each depth is the tone's residue at the output
+against an equal 1 MHz tone, either at the worst phase, from the root of the sum of the squares of
+the residues at two phases 90 degrees apart, or at the worse of those two phases. The extracted-core
+and schematic columns come from transistor runs of the chain's deck by `make decimation-null` (run:
+make decimation-null DECIMATION_JOBS=2 on the tree of commit 5b9fe6a, file
+`build/records/decimation_null/summary.csv`). The model column comes from the model records (run:
+make model-records on the tree of commit 5b9fe6a, file
+`build/records/model/records/decimation_null.csv`), whose parameters include the couplings of the
+bank top plates and the share bus to the gm outputs in the netlist of the model bench.
+
+| null | corner | extracted core (dB) | schematic (dB) | model (dB) |
+|---|---|---|---|---|
+| 10 MHz, worst phase | tt | 67.95 | 95.88 | 67.7 |
+| 10 MHz, worst phase | ss_cold | 67.2 | 93.69 | 65.96 |
+| 10 MHz, worse of two phases | tt | 68.11 | 98.88 | 68.52 |
+| 10 MHz, worse of two phases | ss_cold | 67.21 | 96.56 | 66.12 |
+| 40 MHz, worst phase | tt | 74.99 | 78.86 | 70.7 |
+| 40 MHz, worst phase | ss_cold | 57.32 | 59.09 | 54.55 |
+| 40 MHz, worse of two phases | tt | 75.66 | 80.39 | 71.33 |
+| 40 MHz, worse of two phases | ss_cold | 60.05 | 61.97 | 54.59 |
 
 ## Layout
 
@@ -186,6 +214,7 @@ sequencer is placed and routed on sky130hd by `make sequencer-flow`.
 
 | figures | made by | run | verdict |
 |---|---|---|---|
-| rows of `signoff/aitsinc.limits.toml` | `signoff run signoff/aitsinc.toml`, `build/signoff/aitsinc` | CI run of .ci/run on a clean clone of commit f7cd1a5 | OPEN |
-| rows of `signoff/core.limits.toml` | `signoff run signoff/core.toml`, `build/signoff/core` | CI run of .ci/run on a clean clone of commit f7cd1a5 | PASS |
-| frequency response, nulls, null depth against R | model records, `build/records/model/records` | make model-records on the circuits of commit 497cdbe, tt model parameters |  |
+| rows of `signoff/aitsinc.limits.toml` | `signoff run signoff/aitsinc.toml`, `build/signoff/aitsinc` | run of .ci/run on a clean clone of commit 93e4e29, pinned to two cores | PASS |
+| rows of `signoff/core.limits.toml` | `signoff run signoff/core.toml`, `build/signoff/core` | run of .ci/run on a clean clone of commit 93e4e29, pinned to two cores | PASS |
+| frequency response, nulls, null depth against R | model records, `build/records/model/records` | make model-records on the tree of commit 5b9fe6a |  |
+| decimation nulls of the transistors | `make decimation-null`, `build/records/decimation_null/summary.csv` | make decimation-null DECIMATION_JOBS=2 on the tree of commit 5b9fe6a |  |
