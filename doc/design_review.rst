@@ -191,7 +191,9 @@ stands in ``signoff/pending``.
      - The cmfb row reads 0% at every corner. The plan's planted fault (2 pF
        refresh sets meant to make the loop ring) rested on a wrong premise,
        see W1: the bench now reads that fault as a ringing of 11% and a
-       refresh charge of 42% at tt, and the fault is aimed at the refresh
+       refresh charge of 42% at tt (``signoff sim`` of the cmfb bench at tt
+       on a patched copy of the tree of commit 8003082, extracted core), and
+       the fault is aimed at the refresh
        charge.
    * - V7
      - Magic may count metal4 over metal3 inside each MIM.
@@ -210,7 +212,9 @@ stands in ``signoff/pending``.
      - The single channel has three rows of its own, each held by a goal:
        ``gain_1mhz`` (14.0 to 19.3 dB, which spans the crossed corners from
        14.47 dB at slow, 1.62 V, 85 C and high capacitance to 18.81 dB at
-       fast, 1.98 V, -40 C and low capacitance), ``refresh_charge`` (at most
+       fast, 1.98 V, -40 C and low capacitance, read by the mismatch bench
+       without mismatch through ``flow/crossed.toml`` on the tree of commit
+       b80dd0c, extracted core), ``refresh_charge`` (at most
        1% either way) and ``rout_min`` (at least 4 Mohm). The cmfb bench
        prints its figures whatever the loop does: a loop that corrects inside
        the window of the step reads 0%, one that rings reads its excursion,
@@ -218,8 +222,9 @@ stands in ``signoff/pending``.
        effect. The CMFB fault is aimed at ``refresh_charge`` and the gm fault
        at ``rout_min``.
      - The faults check of the CI sign-off: the CMFB fault reads a refresh
-       charge of 42% at tt and the gm fault an output resistance of
-       0.19 Mohm at tt (``signoff sim`` on patched copies of commit 8003082).
+       charge of 11 to 61% over the corners and the gm fault an output
+       resistance of 0.18 to 0.19 Mohm (faults check of the two-core run of
+       ``.ci/run`` on commit 93e4e29, extracted core).
        The tests of ``tools/cmfb_post.py`` cover the loop that corrects
        inside the window, the runaway and the slow recovery.
    * - W2

@@ -445,7 +445,10 @@ Mismatch settings that saved nothing
 ------------------------------------
 
 Two of the five settings tried on mismatch samples 1 and 2 at tt cost time
-instead of saving it. The gear method took longer than the trapezoidal one
+instead of saving it. The gear method, the 500 ps cap and reltol 2e-4 were
+tried with the drivers of commit b80dd0c and the layout of commit d44df0e,
+and reltol 3e-4 and 5e-4 on the tree of commit b80dd0c, each beside a run at
+the present settings on the same tree and extracted core. The gear method took longer than the trapezoidal one
 and was stopped after seven CPU minutes a sample, against about 6.7 minutes
 for a whole trapezoidal run. A 500 ps step cap saved 2% of the CPU time and
 moved the spur by 0.7 and 1.1 dB. Raising reltol from 1e-4 to 5e-4 saved 31%

@@ -8,7 +8,8 @@ aclock_in [rst_n clk] [rst_n_d clk_d] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * Run the RTL in Icarus; the first node of a vector is its most significant bit.
-* The output delay stands in for the flip-flops' clock-to-output time.
+* The output delay stands in for the routed clock tree's insertion delay and the flip-flops'
+* clock-to-output time; every window edge follows cmfb_1, so it shifts every window alike.
 alogic [rst_n_d clk_d]
 + [cmfb_2_d cmfb_1_d adc_clear_d adc_sample_d reset_b_d reset_a_d share_b_d share_a_d
 +  int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d] sequencer_rtl

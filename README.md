@@ -289,9 +289,9 @@ they were kept:
 | sequencer clocked from the pin through its own clock tree, the drivers' clkbuf_2 removed | reference transient with and without the buffer; the chain at tt on commit e95294f against d44df0e | the gain stayed at 16.435 dB; the null depth (75.7 against 70.6 dB) and SINAD (69.2 against 70.7 dB) moved with the layout of commit 5e3a7bd, which came in at the same time | 28% of every transient (57.0 and 61.4 against 78.8 and 81.0 s) |
 | gm fault read by the rout row instead of the chain at tt | | 0.19 Mohm against the 4 Mohm bound | about 25 units |
 | fine null rerun over the first five of the ten null samples | chain at tt, commit d44df0e: the fine rerun against its coarse run over ten samples and over five | 0.091 and 0.090 dB apart (the check allows 1 dB) | a third of the fine rerun |
-| mismatch at reltol 5e-4 instead of 1e-4 | samples 1 and 2 at tt, commit 38e32f0 | spur -62.91 and -63.57 against -63.46 and -64.19 dBc, offset 0.4593 and 1.1550 against 0.4591 and 1.1552 mV (1 dB and 2% allowed) | 31% of each sample |
+| mismatch at reltol 5e-4 instead of 1e-4 | samples 1 and 2 at tt, on the tree of commit b80dd0c, extracted core | spur -62.91 and -63.57 against -63.46 and -64.19 dBc, offset 0.4593 and 1.1550 against 0.4591 and 1.1552 mV (1 dB and 2% allowed) | 31% of each sample |
 | CMFB fault on a 0.335 us refresh bench instead of the whole cmfb bench | refresh against cmfb at the three corners | 0.6939, 0.8104, 0.6601% against 0.6939, 0.8067, 0.6601% (the refresh bench reads one window more at ss_cold) | 6 units, net of the refresh row's own runs |
-| power over one frame instead of two | the same power record of commit b80dd0c | 0.7354 against 0.7352 mW | a quarter of the power bench |
+| power over one frame instead of two | one power record of the routed sequencer, with the drivers of commit b80dd0c and the layout of commit d44df0e | 0.7354 against 0.7352 mW | a quarter of the power bench |
 
 Three cuts were tried and dropped. The chain's 1 MHz record of one period
 read a SINAD 4.2 dB above that of two periods, and the mismatch run with a
