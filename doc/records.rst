@@ -54,6 +54,13 @@ schematic core moved it by 0.01 dB or less with a reltol of 1e-2 and a 3 ns or
 edges force breakpoints every 3.125 ns, so the step never grows past a few
 nanoseconds. This miss stays listed in signoff/pending.
 
+``make known-answer`` on commit 0e5875f, whose layout shields the gm outputs,
+again meets the known answer (54.99 dB measured against 55.04 dB expected, an
+error of -0.05 dB) and again misses both coarse-step conditions: the coarse step
+moves the known leak's figure by 0.03 dB and the design's own null depth by
+only 0.10 dB (74.99 against 75.09 dB). With the couplings to the gm outputs cut,
+the own depth no longer shows the coarse step either.
+
 Decimation null
 ---------------
 
