@@ -1,0 +1,69 @@
+# Tests of the measurement plumbing
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+proc failure {script} {
+    list [catch {uplevel 1 $script} message options] [dict get $options -errorcode] $message
+}
+
+test measure-1 "a finite number is read" {
+    measure::finite_number " 1e-3 " "the step"
+} 0.001
+
+test measure-2 "text that is no number fails and names what it was" {
+    failure {measure::finite_number 1m "the step"}
+} {1 MEASURE {the step is not a number: '1m'}}
+
+test measure-3 "an infinite number fails" {
+    lindex [failure {measure::finite_number -inf "the step"}] 2
+} {the step is not finite: '-inf'}
+
+test measure-4 "decibels of a ratio" {
+    format %.6f [measure::decibels 10.0 1.0 gain]
+} 20.000000
+
+test measure-5 "decibels of a zero fail" {
+    lrange [failure {measure::decibels 0.0 1.0 gain}] 0 1
+} {1 MEASURE}
+
+test measure-6 "options are read with their kinds and defaults" {
+    set parsed [measure::arguments {{amp number {}} {label text none} {fine flag {}}} \
+        {--amp 0.02 extra --fine --label=tt}]
+    list [dict get $parsed amp] [dict get $parsed label] [dict get $parsed fine] [dict get $parsed words]
+} {0.02 tt 1 extra}
+
+test measure-7 "a missing required option fails" {
+    lindex [failure {measure::arguments {{amp number {}}} {}}] 2
+} {option --amp is required}
+
+test measure-8 "an unknown option fails" {
+    lindex [failure {measure::arguments {{amp number {}}} {--amp 1 --ampp 2}}] 2
+} {unknown option --ampp}
+
+test measure-9 "an option's garbled number fails" {
+    lindex [failure {measure::arguments {{amp number {}}} {--amp 2x}}] 2
+} {--amp is not a number: '2x'}
+
+set script [helpers::write_text [file join [helpers::folder] figure.tcl] {
+    lappend auto_path [file join $::env(MEASURE_ROOT) tools measure]
+    package require measure
+    measure::run {
+        set folder [measure::run_folder]
+        measure::emit gain_db [lindex $argv 0]
+    }
+}]
+set env(MEASURE_ROOT) $ROOT
+
+test measure-10 "a script prints its figure in six digits" {
+    helpers::figures [helpers::run $script -folder [helpers::folder] 16.123456789]
+} {gain_db 16.1235}
+
+test measure-11 "a script fails without its run folder" {
+    helpers::fails [helpers::run $script 1.0] "SIGNOFF_DIR is not set"
+} ""
+
+test measure-12 "a figure that is not finite fails its script" {
+    helpers::fails [helpers::run $script -folder [helpers::folder] nan] "gain_db is not a finite number"
+} ""
+
+helpers::finish

@@ -1,0 +1,141 @@
+# Measurement plumbing
+
+namespace eval measure {
+    namespace export fail progress run run_folder finite_number emit decibels arguments
+}
+
+# Raise an error that the script reports as a failed measurement
+proc measure::fail {message} {
+    return -code error -errorcode MEASURE $message
+}
+
+proc measure::progress {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    flush stderr
+}
+
+proc measure::run_folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        fail "SIGNOFF_DIR is not set"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    if {![file isdirectory $folder]} {
+        fail "run folder $folder does not exist"
+    }
+    return $folder
+}
+
+# A finite double from text, or a failure naming what it was
+proc measure::finite_number {text what} {
+    set word [string trim $text]
+    if {![string is double -strict $word]} {
+        fail "$what is not a number: '$text'"
+    }
+    if {[string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+        fail "$what is not finite: '$text'"
+    }
+    set value [expr {double($word)}]
+    if {$value != $value || abs($value) > 1.7976931348623157e308} {
+        fail "$what is not finite: '$text'"
+    }
+    return $value
+}
+
+proc measure::emit {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1.7976931348623157e308} {
+        fail "$name is not a finite number ($value)"
+    }
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# A zero on either side is a failed measurement, never an infinite figure
+proc measure::decibels {numerator denominator what} {
+    if {!($numerator > 0 && $denominator > 0)} {
+        fail [format "%s: cannot take the ratio of %.6g and %.6g" $what $numerator $denominator]
+    }
+    return [expr {20.0 * log10(double($numerator) / $denominator)}]
+}
+
+# Parse options against a spec of {name kind default} rows; kind is number, text or flag, and an
+# empty default makes the option required. Words that are no option are returned under "words".
+proc measure::arguments {spec argv} {
+    set kinds [dict create]
+    set result [dict create words {}]
+    foreach {name kind default} [concat {*}$spec] {
+        if {$kind ni {number text flag}} {
+            error "option --$name has an unknown kind $kind"
+        }
+        dict set kinds $name $kind
+        if {$kind eq "flag"} {
+            dict set result $name 0
+        } elseif {$default ne ""} {
+            dict set result $name $default
+        }
+    }
+
+    # Read each option
+    for {set index 0} {$index < [llength $argv]} {incr index} {
+        set word [lindex $argv $index]
+        if {![string match --?* $word]} {
+            dict lappend result words $word
+            continue
+        }
+        set name [string range $word 2 end]
+        set value ""
+        if {[set equals [string first = $name]] >= 0} {
+            set value [string range $name [expr {$equals + 1}] end]
+            set name [string range $name 0 [expr {$equals - 1}]]
+            set given 1
+        } else {
+            set given 0
+        }
+        if {![dict exists $kinds $name]} {
+            fail "unknown option --$name"
+        }
+        set kind [dict get $kinds $name]
+        if {$kind eq "flag"} {
+            if {$given} {
+                fail "option --$name takes no value"
+            }
+            dict set result $name 1
+            continue
+        }
+        if {!$given} {
+            incr index
+            if {$index >= [llength $argv]} {
+                fail "option --$name needs a value"
+            }
+            set value [lindex $argv $index]
+        }
+        if {$kind eq "number"} {
+            set value [finite_number $value "--$name"]
+        }
+        dict set result $name $value
+    }
+
+    # Check that every required option came
+    dict for {name kind} $kinds {
+        if {![dict exists $result $name]} {
+            fail "option --$name is required"
+        }
+    }
+    return $result
+}
+
+# Run a script's main body; a failed measurement exits 1 with its reason, and so does any other error
+proc measure::run {body} {
+    set code [catch {uplevel #0 $body} message options]
+    if {$code == 1} {
+        if {[dict get $options -errorcode] eq "MEASURE"} {
+            progress "failed: $message"
+        } else {
+            progress "failed: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
+    if {$code != 0 && $code != 2} {
+        progress "failed: unexpected return code $code"
+        exit 1
+    }
+}
