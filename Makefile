@@ -3,6 +3,8 @@
 SHELL := /bin/bash
 ALL_TARGETS :=
 PYTHON ?= python3
+TCLSH ?= tclsh
+MEASURE := $(sort $(wildcard tools/measure/*.tcl))
 CONFIG := signoff/aitsinc.toml
 
 .DEFAULT_GOAL := all
@@ -19,6 +21,7 @@ test: all
 	grep -qx "failures = 0" build/sequencer/sequencer_test.log
 	grep -qx "unknown_outputs = 0" build/sequencer/sequencer_test.log
 	$(PYTHON) -m pytest -q tests
+	$(TCLSH) tests/all.tcl
 
 # whole chain at the typical corner
 chain: all

@@ -64,6 +64,11 @@ module model_tb #(
         end
         $display("model_tb: %g V at %g Hz from %g s, phase %g deg, dc %g V, to %g s", amplitude, frequency,
                  start, phase, level, stop);
+
+        // Stop from the value just read, in this block, so no simulator can wait on the default
+        #(stop * 1e12);
+        $fclose(file);
+        $finish;
     end
 
     always #(CLOCK_PS / 2) clk = ~clk;
@@ -83,11 +88,5 @@ module model_tb #(
             #0;
             $fwrite(file, "%.9e %.12e\n", $realtime * 1e-12, vout);
         end
-
-    initial begin
-        #(stop * 1e12);
-        $fclose(file);
-        $finish;
-    end
 
 endmodule
