@@ -60,7 +60,7 @@ module aitsinc_model #(
 
     always_comb
         for (int bank = 0; bank < 8; bank++)
-            integrate[bank] = select[bank] && (bank % 2 ? !cmfb_1 : cmfb_1);
+            integrate[bank] = select[bank] && (bank % 2 != 0 ? !cmfb_1 : cmfb_1);
 
     // Switch gates after the drivers: every switch closes T_SWITCH after its edge, and an
     // integrate switch opens later by the overlap of its boundary. The boundaries that end an
