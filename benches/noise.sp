@@ -31,7 +31,7 @@ rload_m out_m vcm 1k noisy=0
 noise v(out_p, out_m) vin lin 1 1meg 1meg 1
 setplot noise1
 
-* write the contributions for the table of largest terms (tools/noise_table.py)
+* write the contributions for the table of largest terms (tools/noise_table.tcl)
 print all > noise_contributions.txt
 
 let vn_nv = inoise_spectrum * 1e9
