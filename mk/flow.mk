@@ -27,4 +27,4 @@ $(SEQUENCER_FLOW_OUTPUTS) &: $(SEQUENCER_FLOW_SOURCES)
 
 # Timing, routing violations and integrate arrivals of the routed sequencer
 sequencer-flow-report: $(SEQUENCER_FLOW_OUTPUTS)
-	$(PYTHON) tools/flow_report.py $(SEQUENCER_FLOW_WORK)
+	$(TCLSH) tools/flow_report.tcl $(SEQUENCER_FLOW_WORK)

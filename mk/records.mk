@@ -9,7 +9,7 @@ RECORDS_DIR := build/records
 known-answer: all
 	@mkdir -p $(RECORDS_DIR)
 	set -o pipefail; signoff sim $(CONFIG) known_answer --corner tt --out $(RECORDS_DIR)/known_answer 2>&1 | tee $(RECORDS_DIR)/known_answer.log
-	$(PYTHON) tools/record_check.py $(RECORDS_DIR)/known_answer/spec/known_answer command.log \
+	$(TCLSH) tools/record_check.tcl $(RECORDS_DIR)/known_answer/spec/known_answer command.log \
 		'known_error_db <= 1' 'known_error_db >= -1' 'abs coarse_shift_db >= 1' 'abs coarse_own_shift_db >= 1'
 
 # 10 MHz null beside the first at tt and ss_cold, extracted core and schematic, one netlist after the
@@ -30,11 +30,11 @@ decimation-null: all
 			--out $(DECIMATION_DIR)/$$netlist 2>&1 | tee $(DECIMATION_DIR)/$$netlist.log; \
 		echo "exit_status = $${PIPESTATUS[0]}" >> $(DECIMATION_DIR)/$$netlist.status; \
 	done
-	$(PYTHON) tools/decimation_summary.py $(DECIMATION_DIR) --netlists extracted schematic \
+	$(TCLSH) tools/decimation_summary.tcl $(DECIMATION_DIR) --netlists extracted schematic \
 		--corners $(DECIMATION_CORNERS) --out $(DECIMATION_DIR)/summary.csv
 
 # First four samples after release within 1 mV of the settled output, every mismatch sample
 reset: all
 	@mkdir -p $(RECORDS_DIR)
 	set -o pipefail; signoff sim $(CONFIG) reset --corner ss_cold,ff_hot --samples 12 --out $(RECORDS_DIR)/reset 2>&1 | tee $(RECORDS_DIR)/reset.log
-	$(PYTHON) tools/record_check.py $(RECORDS_DIR)/reset/spec/reset post.log 'reset_error_mv <= 1'
+	$(TCLSH) tools/record_check.tcl $(RECORDS_DIR)/reset/spec/reset post.log 'reset_error_mv <= 1'
