@@ -44,6 +44,14 @@ test measure-9 "an option's garbled number fails" {
     lindex [failure {measure::arguments {{amp number {}}} {--amp 2x}}] 2
 } {--amp is not a number: '2x'}
 
+test measure-13 "a list option gathers every value it is given" {
+    dict get [measure::arguments {{corner list {}} {jobs number 4}} {--corner tt=a --jobs 2 --corner ss=b}] corner
+} {tt=a ss=b}
+
+test measure-14 "a required list option must come once at least" {
+    lindex [failure {measure::arguments {{corner list {}}} {}}] 2
+} {option --corner is required}
+
 set script [helpers::write_text [file join [helpers::folder] figure.tcl] {
     lappend auto_path [file join $::env(MEASURE_ROOT) tools measure]
     package require measure

@@ -57,13 +57,14 @@ proc measure::decibels {numerator denominator what} {
     return [expr {20.0 * log10(double($numerator) / $denominator)}]
 }
 
-# Parse options against a spec of {name kind default} rows; kind is number, text or flag, and an
-# empty default makes the option required. Words that are no option are returned under "words".
+# Parse options against a spec of {name kind default} rows; kind is number, text, list (text that may
+# be given again, gathered in a list) or flag, and an empty default makes the option required. Words
+# that are no option are returned under "words".
 proc measure::arguments {spec argv} {
     set kinds [dict create]
     set result [dict create words {}]
     foreach {name kind default} [concat {*}$spec] {
-        if {$kind ni {number text flag}} {
+        if {$kind ni {number text list flag}} {
             error "option --$name has an unknown kind $kind"
         }
         dict set kinds $name $kind
@@ -75,6 +76,7 @@ proc measure::arguments {spec argv} {
     }
 
     # Read each option
+    set given_lists [dict create]
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
         if {![string match --?* $word]} {
@@ -111,10 +113,17 @@ proc measure::arguments {spec argv} {
         if {$kind eq "number"} {
             set value [finite_number $value "--$name"]
         }
-        dict set result $name $value
+        if {$kind eq "list"} {
+            dict lappend given_lists $name $value
+        } else {
+            dict set result $name $value
+        }
     }
 
     # Check that every required option came
+    dict for {name values} $given_lists {
+        dict set result $name $values
+    }
     dict for {name kind} $kinds {
         if {![dict exists $result $name]} {
             fail "option --$name is required"

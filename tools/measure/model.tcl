@@ -96,7 +96,8 @@ proc model::build {parameters folder {simulator icarus}} {
             measure::fail "unknown simulator $simulator"
         }
     }
-    if {[catch {exec {*}$command {*}$paths 2>@1} output]} {
+    lassign [jobs::command {*}$command {*}$paths] status output
+    if {$status != 0} {
         measure::fail "$simulator failed to build the model: [string trim [string range $output end-2000 end]]"
     }
     set handle model[incr count]
@@ -119,7 +120,7 @@ proc model::samples {handle args} {
         lappend command [format "+%s=%.12g" $option [dict get $options $name]]
     }
     lappend command +record=$record
-    set failed [catch {exec {*}$command 2>@1} output]
+    lassign [jobs::command {*}$command] failed output
     set finished [expr {[dict get $model simulator] eq "icarus" ? "\$finish called" : "Verilog \$finish"}]
     if {$failed || [string first $finished $output] < 0} {
         measure::fail "the model run failed: [string trim [string range $output end-400 end]]"
@@ -151,6 +152,30 @@ proc model::read_record {record} {
         measure::fail "[file tail $record] holds no finite samples"
     }
     return [list $times $values]
+}
+
+# Every parameter from a model_parameters.json of the model bench
+proc model::read_parameters {path} {
+    package require json
+    if {[catch {open $path r} channel]} {
+        measure::fail "cannot read the model parameters: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} table]} {
+        measure::fail "cannot read the model parameters: $table"
+    }
+    set known [parameters]
+    set unknown [lsort [lmap name [dict keys $table] {expr {[dict exists $known $name] ? [continue] : $name}}]]
+    set missing [lsort [lmap name [dict keys $known] {expr {[dict exists $table $name] ? [continue] : $name}}]]
+    if {[llength $unknown] || [llength $missing]} {
+        measure::fail "model parameters: unknown {$unknown}, missing {$missing}"
+    }
+    set parameters $known
+    dict for {name value} $table {
+        dict set parameters $name [measure::finite_number $value "model parameter $name"]
+    }
+    return $parameters
 }
 
 # Samples from start on
