@@ -32,7 +32,7 @@ rinm inm_source inm 100
 xdut vdd 0 inp inm iref vcm clk rst_n outp outm adc_sample adc_clear aitsinc
 xadc vdd_adc 0 outp outm vcm adc_sample adc_clear adcp adcm adc_load
 
-* benches/startup.py runs this deck with $gate_p and $gate_m set to the gm gates' nets
+* benches/startup.tcl runs this deck with $gate_p and $gate_m set to the gm gates' nets
 .control
 set wr_singlescale
 set wr_vecnames
