@@ -82,7 +82,22 @@ test mismatch_post-11 "a gate without pulses fails" -body {
     helpers::fails [helpers::run mismatch_post.tcl -folder $folder {*}$ARGUMENTS] "0 samples"
 } -result {}
 
-test mismatch_post-12 "runs as a command" -body {
+set number 12
+foreach {arguments words} {
+    {--amp -0.02 --freq 1e6 --start 0.2e-6 --delay 5e-9} "--amp and --freq must be positive"
+    {--amp 0.02 --freq 0 --start 0.2e-6 --delay 5e-9} "--amp and --freq must be positive"
+    {--amp 0.02 --freq 1e6 --start 0.2e-6 --delay -5e-9} "--delay must not be negative"
+    {--amp 0.02 --freq 1e6 --start 0.2e-6 --delay 5e-9 extra} "unexpected arguments: extra"
+    {--amp 0.02 --freq 1e6 --delay 5e-9} "option --start is required"
+} {
+    test mismatch_post-[incr number] "wrong options fail: $words" -body {
+        set folder [helpers::folder]
+        write_tone $folder [tone 5e-3 1e-3]
+        helpers::fails [helpers::run mismatch_post.tcl -folder $folder {*}$arguments] $words
+    } -result {}
+}
+
+test mismatch_post-18 "runs as a command" -body {
     set folder [helpers::folder]
     write_tone $folder [tone 5e-3 1e-3]
     dict keys [helpers::figures [helpers::run mismatch_post.tcl -folder $folder {*}$ARGUMENTS]]
