@@ -107,4 +107,73 @@ test model-15 "Icarus and Verilator give the same records" {
     set found
 } {1 1 1 1}
 
+proc tone {model frequency {stop 2.47e-6}} {
+    lassign [model::samples $model amp $::AMP freq $frequency stop $stop] times values
+    model::after $times $values $::START
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc residue {model args} {
+    lassign [model::samples $model {*}$args stop 1.47e-6] times values
+    mean [lindex [model::after $times $values $::START] 1]
+}
+
+# Worst-phase depth of the 40 MHz null against the 1 MHz amplitude
+proc null_depth_db {model} {
+    set amplitude [sinefit::amplitude [sinefit::fit_sine {*}[tone $model 1e6] 1e6]]
+    set residues [lmap start {240e-9 246.25e-9} {residue $model amp $::AMP freq 40e6 start $start}]
+    expr {20 * log10($amplitude / hypot([lindex $residues 0], [lindex $residues 1]))}
+}
+
+# Worst-phase depth of the 10 MHz null against the 1 MHz amplitude, from two phases 90 degrees apart
+proc decimation_null_db {model} {
+    set amplitude [sinefit::amplitude [sinefit::fit_sine {*}[tone $model 1e6] 1e6]]
+    set quiet [residue $model amp 0.0]
+    set residues [lmap start {240e-9 265e-9} {expr {[residue $model amp $::AMP freq 10e6 start $start] - $quiet}}]
+    expr {20 * log10($amplitude / hypot([lindex $residues 0], [lindex $residues 1]))}
+}
+
+# Parameters of the model bench at tt on the extracted core of commit 497cdbe (doc/model.rst)
+set TYPICAL [list GM [expr {0.628e-3 * sqrt(1 + 0.0236 ** 2)}] F_HIGHPASS 23.6e3 R_OUT 1346e6 C_BANK 2012e-15 \
+    C_NODE 168.6e-15 C_REFRESH 18.7e-15 C_BUS 156.0e-15 C_ADC 1032e-15 R_SWITCH 459.0 RESET_RESIDUE 4.2e-5 \
+    CLEAR_RESIDUE 1e-7 OVERLAP 208.4e-12 OVERLAP_AB 185.1e-12 OVERLAP_BA 185.1e-12]
+
+test model-16 "four-window sinc" {
+    # Four 25 ns windows summed: 2.5 MHz falls by sinc(0.25), 0.912 dB
+    set fit [sinefit::fit_sine {*}[tone [build sinc] 2.5e6] 2.5e6]
+    set gain [expr {20 * log10([sinefit::amplitude $fit] / $AMP)}]
+    set pi [expr {acos(-1)}]
+    expr {abs($gain - 20 * log10(7.7778 * sin($pi / 4) / ($pi / 4))) <= 0.01}
+} 1
+
+test model-17 "the null depth follows the leak" {
+    # Residue 1 / (2 pi 40 MHz R C): 66.1 dB at 4 Mohm, 6 dB more at twice the resistance
+    set shallow [null_depth_db [build shallow R_OUT 4e6]]
+    set deep [null_depth_db [build deep R_OUT 8e6]]
+    list [expr {abs($shallow - 20 * log10(2 * acos(-1) * 40e6 * 4e6 * 2e-12)) <= 0.5}] \
+        [expr {abs(($deep - $shallow) - 6.02) <= 0.3}]
+} {1 1}
+
+test model-18 "group boundary overlaps set the spur" {
+    set spurs [dict create]
+    foreach {name ab ba} {equal 200e-12 200e-12 ab 230e-12 200e-12 ba 200e-12 230e-12} {
+        set model [build $name R_SWITCH 400.0 C_NODE 250e-15 OVERLAP 200e-12 OVERLAP_AB $ab OVERLAP_BA $ba]
+        dict set spurs $name [samples::interleave_spur_dbc {*}[tone $model 1e6] 1e6]
+    }
+    list [expr {[dict get $spurs equal] < -100}] [expr {[dict get $spurs ab] > -60}] \
+        [expr {abs([dict get $spurs ba] - [dict get $spurs ab]) <= 1.0}]
+} {1 1 1}
+
+test model-19 "the present couplings fill the decimation null" {
+    # The extracted core of commit 497cdbe coupled 1.751 fF from each bank top and 1.637 fF from the
+    # share bus, and read 59.2 dB at tt at the worst phase
+    set clean [decimation_null_db [build clean {*}$TYPICAL]]
+    set coupled [decimation_null_db [build coupled {*}$TYPICAL C_COUPLE_BANK 1.751e-15 C_COUPLE_BUS 1.637e-15]]
+    puts [format "10 MHz null at the worst phase: %.1f dB without the couplings, %.1f dB with them" $clean $coupled]
+    list [expr {$clean > 90}] [expr {abs($coupled - 59.2) <= 3}]
+} {1 1}
+
 helpers::finish
