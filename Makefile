@@ -2,7 +2,6 @@
 
 SHELL := /bin/bash
 ALL_TARGETS :=
-PYTHON ?= python3
 TCLSH ?= tclsh
 MEASURE := $(sort $(wildcard tools/measure/*.tcl))
 CONFIG := signoff/aitsinc.toml
@@ -20,7 +19,6 @@ test: all
 	$(MAKE) -s sequencer-test | tee build/sequencer/sequencer_test.log
 	grep -qx "failures = 0" build/sequencer/sequencer_test.log
 	grep -qx "unknown_outputs = 0" build/sequencer/sequencer_test.log
-	$(PYTHON) -m pytest -q tests
 	$(TCLSH) tests/all.tcl
 
 # whole chain at the typical corner

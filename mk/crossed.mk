@@ -49,5 +49,5 @@ crossed-runs: $(CROSSED_RUNS)
 # Write doc/crossed.rst from the last sweep's logs. The script exits non-zero after writing
 # when a case misses.
 crossed-report:
-	$(PYTHON) tools/crossed_report.py --config $(CROSSED_CONFIG) --folder $(CROSSED_DIR) \
+	$(TCLSH) tools/crossed_report.tcl --config $(CROSSED_CONFIG) --folder $(CROSSED_DIR) \
 		--benches $(CROSSED_BENCHES) --cases $(CROSSED_CASES) --out doc/crossed.rst

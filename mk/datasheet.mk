@@ -19,7 +19,7 @@ datasheet:
 	$(if $(strip $(DATASHEET_RUN)),,$(error give DATASHEET_RUN, the run that made $(DATASHEET_SIGNOFF)))
 	$(if $(strip $(DATASHEET_RECORDS_RUN)),,$(error give DATASHEET_RECORDS_RUN, the run that made $(DATASHEET_RECORDS)))
 	$(if $(strip $(DATASHEET_DECIMATION_NULL_RUN)),,$(error give DATASHEET_DECIMATION_NULL_RUN, the run that made $(DATASHEET_DECIMATION_NULL)))
-	$(PYTHON) tools/datasheet.py --signoff $(DATASHEET_SIGNOFF) --core-signoff $(DATASHEET_CORE_SIGNOFF) \
+	$(TCLSH) tools/datasheet.tcl --signoff $(DATASHEET_SIGNOFF) --core-signoff $(DATASHEET_CORE_SIGNOFF) \
 		--records $(DATASHEET_RECORDS) --run "$(DATASHEET_RUN)" --core-run "$(DATASHEET_CORE_RUN)" \
 		--records-run "$(DATASHEET_RECORDS_RUN)" --decimation-null $(DATASHEET_DECIMATION_NULL) \
 		--decimation-null-run "$(DATASHEET_DECIMATION_NULL_RUN)" --out doc/datasheet.md --plots doc
