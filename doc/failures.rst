@@ -127,7 +127,7 @@ The first chain deck ran its four transients in one ngspice session with
 Icarus co-simulation reported "mismatched XSPICE/co-simulator input counts:
 2/0" and its outputs stayed low, so ``adc_sample`` never fell and no sample was
 taken. A second ``tran`` without ``reset`` fails the same way. The chain bench
-is now a command (``benches/chain.py``) that runs each transient in its own
+is now a command (``benches/chain.tcl``) that runs each transient in its own
 ngspice process from one deck (``benches/chain.sp``).
 
 Tone start in the first counted samples
@@ -264,7 +264,7 @@ Magic writes each finger of a multi-finger device as its own transistor, so the
 extracted core held 344 devices against 156 in the schematic, and a 0.6 us
 chain transient took 51.7 CPU seconds against about 40 on the schematic. The
 layout build now merges the parallel fingers of each device into one instance
-with the summed width, areas and finger count (``tools/merge_fingers.py``),
+with the summed width, areas and finger count (``tools/merge_fingers.tcl``),
 which sign-off simulates and matches by LVS. The same transient takes 34.5 CPU
 seconds.
 
@@ -365,7 +365,7 @@ slow Liberty corner and 70 ps after them at the fast one. With the windows taken
 straight from those outputs, as the drivers then did, the overlaps at the two
 group boundaries would differ by 587 ps at slow, with a gap of 157 ps between
 window 7 and window 0, and by 108 ps at fast. The model turns these into
-interleave spurs of -65 and -34 dBc (``tools/skew_spur.py`` with the model
+interleave spurs of -65 and -34 dBc (``tools/skew_spur.tcl`` with the model
 parameters of ss_cold and ff_hot). Even equal flip-flops leave 10 to 30 ps
 between outputs, and at ff_hot 10 ps is a -55 dBc spur. The sequencer's
 integrate outputs now only select a window, two clocks away from its edges,

@@ -2,11 +2,18 @@ Real-number model
 =================
 
 ``model/aitsinc_model.sv`` is a real-number SystemVerilog model of the whole
-sampler for chip-level simulation in Icarus. It takes ``clk``, ``rst_n`` and a
+sampler for chip-level simulation in Icarus or Verilator. It takes ``clk``, ``rst_n`` and a
 real differential input, runs the project's own sequencer RTL for its phases,
 and gives the differential ADC sample as a real with ``adc_sample`` and
-``adc_clear``. ``model/model_tb.sv`` is its testbench, and
-``tools/model_run.py`` compiles and runs it from Python.
+``adc_clear``. ``model/model_tb.sv`` is its testbench, and the measurement
+package (``tools/measure/model.tcl``) compiles and runs it from Tcl, in Icarus
+by default or in Verilator (``verilator --binary --timing``). The testbench
+reads its plusargs and waits for its stop time in one initial block, so both
+simulators stop where ``+stop`` asks. ``make test`` builds the same parameters
+in both and checks that four runs (1 MHz, 40 MHz and 10 MHz tones and a DC
+step) give the same sample times and values within 1e-12 V
+(``tests/model.test``); the last of the thirteen printed digits differs by one
+in a few samples, which is floating-point rounding.
 
 Equations
 ---------
@@ -56,7 +63,7 @@ shared capacitance at tt, so the sample takes about 1e-3 of that move.
 
 With ``GM`` 0.7 mS, ``C_BANK`` 2 pF, ``C_ADC`` 1 pF and nothing else, the
 model gives 17.82 dB at DC, (gm T / C) x 4C / (4C + Cadc), and
-``tests/test_model.py`` checks this, the four-window sinc at 2.5 MHz, the null
+``tests/model.test`` checks this, the four-window sinc at 2.5 MHz, the null
 depth of a known leak, 20 log10(2 pi 40 MHz R C) within 0.5 dB, the refresh
 share as a gain term, and the spur of unequal group-boundary overlaps. It also
 checks the coupled charge against (4 Cc_bank + Cc_bus) dv_out / (4 C + C_BUS +
@@ -68,7 +75,7 @@ table below from 93.5 to 59.8 dB at the worst phase.
 Parameters and the model bench
 ------------------------------
 
-The model bench (``benches/model.py``, row ``model_gain``) runs three block
+The model bench (``benches/model.tcl``, row ``model_gain``) runs three block
 decks, one after another, beside the transistors' 1 MHz transient at each
 corner, all on the extracted core. It builds the model's parameters from the
 block decks and the core's netlist alone, and prints the model's 1 MHz gain
@@ -156,12 +163,12 @@ aliases onto DC, gives a null depth by two runs a quarter period apart.
 The figures of this section and the next two come from ``make
 model-records`` on the tree of commit 5b9fe6a, whose parameters carry the
 couplings of the present extracted core (the model bench at the three corners,
-then ``tools/model_records.py`` with ``--jobs 4``). The records took 43.1 CPU
+then ``tools/model_records.tcl`` with ``--jobs 4``). The records took 43.1 CPU
 minutes (user and system) with the model bench, while other runs shared the
 machine.
 
 The passband reads 16.43, 16.52, 16.38 and 15.81 dB at 0.1, 0.5, 1 and 2 MHz,
-against 16.58 dB at DC, and falls below the ideal |sinc(4 f T)| by 0.05 dB at
+against 16.58 dB at DC, and falls below the ideal ``|sinc(4 f T)|`` by 0.05 dB at
 1 MHz and 0.59 dB at 4 MHz, because the gm output and the share bus carry
 part of one window's charge into the next. The multiples of 10 MHz that are
 not multiples of 40 MHz, which the sum of four windows nulls, lie 67.7 dB
@@ -231,7 +238,7 @@ Sequencer skew (case C1)
 ``make model-records`` finally takes the routed sequencer's arrivals at the
 slow and fast Liberty corners (flow bench, ``build/flow/sequencer/
 integrate_arrivals.csv``) into the model with the parameters of ss_cold and
-ff_hot (``tools/skew_spur.py``). As built, every window edge follows cmfb_1,
+ff_hot (``tools/skew_spur.tcl``). As built, every window edge follows cmfb_1,
 so both group boundaries are its rising edge, and the arrival of its fall
 against its rise only moves the boundaries that end an even window
 (``EVEN_END``). For comparison the tool also times each window straight from

@@ -11,7 +11,7 @@ differential noise at 1 MHz. The specification's stretch row asks for at most
 
 The same run keeps every device's contribution (the ``pts_per_summ`` argument
 of ``.noise``) and writes them to ``noise_contributions.txt`` in its run folder.
-``tools/noise_table.py`` groups them by instance, refers them to the input
+``tools/noise_table.tcl`` groups them by instance, refers them to the input
 through the bench's gain at 1 MHz and prints the largest as figures named
 ``vn_INSTANCE_nv``, with a table of each one's flicker part and share of the
 noise power in its log. The contributions add in power, and the script fails

@@ -67,7 +67,7 @@ Decimation null
 The sum of the four windows of a group has a null at every multiple of 10 MHz,
 and a 10 MHz tone aliases onto DC at the 10 MS/s output. ``make
 decimation-null`` runs the ``decimation_null`` bench
-(``benches/decimation_null.py``) at tt and ss_cold, once with the drawn core
+(``benches/decimation_null.tcl``) at tt and ss_cold, once with the drawn core
 extracted and once with ``--schematic``, and writes
 ``build/records/decimation_null/summary.csv``. It fails when a run fails or a
 figure is missing. Each corner runs six transients of ``benches/chain.sp``

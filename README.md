@@ -35,7 +35,7 @@ deep.
 | drivers | `spice/drivers.spice` | sky130_fd_sc_hd cells at transistor level: the even and odd window phases from the sequencer's cmfb_1 (one xor2_1 each), one NAND of select and phase per window with a four-buffer overlap, inv_4 line drivers, CMFB break-before-make |
 | sequencer | `rtl/sequencer.sv` | 5-bit frame counter with registered phases, run in ngspice through d_cosim and placed and routed on sky130hd with OpenROAD-flow-scripts (`make sequencer-flow`), whose clock tree takes clk from the pin; the power bench simulates that routed netlist, tree included; its integrate outputs only select a window, two clocks away from its edges, and every window edge follows cmfb_1, so both group boundaries are its rising edge; in reset every bank is held at vcm with both shares closed, and in the first frame after release group B, which has integrated nothing, is neither shared nor sampled, so the ADC's first sample is group A's |
 | aitsinc | `spice/aitsinc.spice` | the top, included by the testbenches |
-| model | `model/aitsinc_model.sv` | real-number SystemVerilog model of the whole sampler for Icarus, with parameters measured by the model bench (`doc/model.rst`) |
+| model | `model/aitsinc_model.sv` | real-number SystemVerilog model of the whole sampler for Icarus and Verilator, with parameters measured by the model bench (`doc/model.rst`) |
 
 ## Layout
 
@@ -43,7 +43,7 @@ The core is drawn by `layout/core.tcl`, one Magic script that places the kit's
 device generators and every wire by coordinates. `make layout` writes
 `build/layout/core.gds`, extracts it with capacitance only, and checks the
 extraction. It then merges each device's parallel fingers into one instance
-(`tools/merge_fingers.py`), and that netlist is the one that sign-off matches
+(`tools/merge_fingers.tcl`), and that netlist is the one that sign-off matches
 by LVS and simulates.
 
 ![core layout](doc/core_layout.png)
@@ -178,14 +178,28 @@ listed in `signoff/pending`.
 
 The sign-off command `signoff` must be on your PATH; the project judges every
 figure with it, and only a run whose last line is `SIGNOFF PASS` is signed
-off. ngspice 45 with d_cosim (Icarus), Icarus Verilog, Yosys, Magic, Netgen,
-KLayout and the sky130A PDK under `$PDK_ROOT` are needed too.
+off. ngspice 45 with d_cosim (Icarus), Icarus Verilog, Verilator 5, Yosys,
+Magic, Netgen, KLayout, tclsh 8.6 with tcllib, gnuplot (Debian's gnuplot-nox)
+and the sky130A PDK under `$PDK_ROOT` are needed too.
+
+Every script is Tcl and runs under tclsh 8.6 with tcllib: the command benches
+under `benches/`, the post scripts, reports, model runner and datasheet
+generator under `tools/`, and the measurement package that they share
+(`tools/measure/`, loaded with `package require measure`). Its tests use
+tcltest (`tests/*.test`, run by `tests/all.tcl`, whose last line is
+`N passed, N failed`), and the datasheet's plots are drawn by gnuplot from
+Tcl. The one script in another language is `tools/layout_png.py`, the KLayout
+macro that draws `doc/core_layout.png`: KLayout runs Python or Ruby macros and
+no Tcl, and Magic's batch plot of this layout cannot be read. `doc/tcl_port.rst`
+records the figures that the Tcl scripts and the Python scripts before them
+printed from the same runs.
 
 Run the main job, the whole chain at the typical corner:
 
     make chain
 
-Run the tests of the measurement code and the sequencer:
+Run the tests of the measurement code, the model in Icarus and Verilator, and
+the sequencer:
 
     make test
 
@@ -209,9 +223,11 @@ DATASHEET_RECORDS_RUN="..." DATASHEET_DECIMATION_NULL_RUN="..."` writes
 `doc/datasheet.md` and its plots from a finished sign-off run, the model
 records and the summary of `make decimation-null`, naming each run. `make
 crossed -j 7` runs its 48 single-bench runs side by side, one `signoff sim` a
-worker; the last sweep (commit 4062328, extracted core) met every row and
-budget at all eight cases, the cmfb and startup benches included
-(`doc/crossed.rst`). `make cpu-times -j 4` runs each sign-off bench at the
+worker; the last sweep (commit 0a501bf, with the circuits of commit 1ecc1c2
+and the extracted core) met every row and budget at all eight cases but one:
+the least window overlap of drivers_timing at fast process, 1.98 V and -40 C
+reads 94.1 ps against its budget of 100 ps, which is listed in
+`signoff/pending` (`doc/crossed.rst`). `make cpu-times -j 4` runs each sign-off bench at the
 corners of its rows, one `signoff sim` call a bench, and prints the user,
 system and wall seconds of each (the CPU time section below).
 
@@ -219,18 +235,18 @@ system and wall seconds of each (the CPU time section below).
 
 | bench | kind | what it runs | rows |
 |---|---|---|---|
-| chain | command, `benches/chain.py` | tone-free, 40 MHz at two phases a quarter period apart and 1 MHz side by side, then the worse 40 MHz phase again over its first five samples with a tenth of the tolerance and half the time step | function_tt, function, null_depth_tt, null_depth, null_depth_stretch, gain_1mhz |
+| chain | command, `benches/chain.tcl` | tone-free, 40 MHz at two phases a quarter period apart and 1 MHz side by side, then the worse 40 MHz phase again over its first five samples with a tenth of the tolerance and half the time step | function_tt, function, null_depth_tt, null_depth, null_depth_stretch, gain_1mhz |
 | mismatch | deck, `benches/mismatch.sp` | 1 MHz tone, ten output samples, once for each mismatch sample, at reltol 5e-4 | interleave_spur, offset |
 | cmfb | deck, `benches/cmfb.sp` on `benches/cmfb_fixture.spice` | 8 uA common-mode step into each gm output with the switched-capacitor loop closed by its real phases | cmfb_stability |
 | refresh | deck, `benches/refresh.sp` on the same fixture | the windows before any step, 0.335 us: the differential charge that the refresh takes from a bank | refresh_charge |
-| startup | command, `benches/startup.py` | supply ramp from zero in 200 ns, clocks running, rst_n released 0.4 us after the ramp | startup |
+| startup | command, `benches/startup.tcl` | supply ramp from zero in 200 ns, clocks running, rst_n released 0.4 us after the ramp | startup |
 | boost | deck, `benches/boost.sp` | loop gain of the four boost loops by Tian's method, each broken at its pin pair above the core | boost_ncas_p/m, boost_pcas_p/m |
 | power | deck, `benches/power.sp` | one whole frame after the first with the routed sequencer, clock tree included, at transistor level | power |
 | noise | deck, `benches/noise.sp` | .noise with bank 0 integrating and noiseless 1 kohm loads, and a table of the largest contributions | noise |
 | rout | deck, `benches/rout.sp` | gm output resistance with every bank switch open, over the swing | rout_min |
-| model | command, `benches/model.py` | block decks for the model's parameters (`benches/model_parts.sp`, `benches/rout.sp`, `benches/drivers_timing.sp`) one after another beside a 1.47 us chain transient at 1 MHz, and the couplings to the gm outputs from the netlist, then the model in Icarus: the model's 1 MHz gain less the transistors' | model_gain |
+| model | command, `benches/model.tcl` | block decks for the model's parameters (`benches/model_parts.sp`, `benches/rout.sp`, `benches/drivers_timing.sp`) one after another beside a 1.47 us chain transient at 1 MHz, and the couplings to the gm outputs from the netlist, then the model in Icarus: the model's 1 MHz gain less the transistors' | model_gain |
 | sequencer | command, `make sequencer-test` | self-checking Icarus testbench of the RTL, with a reset test | sequencer_bench, sequencer_reset |
-| flow | command, `tools/flow_report.py` | the routed sequencer of `make sequencer-flow` (OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5% derate), one OpenROAD session a corner with the flow's parasitics: worst setup and hold slack, route and antenna violations, and the arrivals of the integrate and CMFB outputs | sequencer_setup, sequencer_hold, sequencer_route |
+| flow | command, `tools/flow_report.tcl` | the routed sequencer of `make sequencer-flow` (OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5% derate), one OpenROAD session a corner with the flow's parasitics: worst setup and hold slack, route and antenna violations, and the arrivals of the integrate and CMFB outputs | sequencer_setup, sequencer_hold, sequencer_route |
 | boost (core) | deck, `benches/core_boost.sp` | the same loops on the core configuration | core_boost_margin |
 | drivers_timing | deck, `benches/drivers_timing.sp` | sequencer and drivers over two frames: overlaps, gaps, phase table | none; feeds the model |
 | known_answer, decimation_null, reset | commands and deck | recorded runs outside CI (`make known-answer`, `make decimation-null`, `make reset`), see `doc/records.rst` | none |
