@@ -50,7 +50,7 @@ proc parts {folder header netlist} {
         set code 1
     }
     set log [file join $place parts.log]
-    set text $output[bench::read_text $log]
+    set text $output[measure::read_text $log]
     bench::write_text $log $text
     if {$code != 0 || [llength [bench::log_faults $text]]} {
         measure::fail "the parts deck failed; see parts/parts.log"

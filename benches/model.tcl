@@ -18,7 +18,7 @@ proc start_block {folder name text} {
 
 proc finish_block {folder name process} {
     set code [bench::wait $process]
-    set text [bench::read_text [file join $folder $name $name.log]]
+    set text [measure::read_text [file join $folder $name $name.log]]
     set faults [bench::log_faults $text]
     if {$code != 0 || [llength $faults]} {
         set reason [expr {[llength $faults] ? [lindex $faults 0] : "exit $code"}]
@@ -49,7 +49,7 @@ proc read_sweep {path} {
     set frequencies {}
     set magnitudes {}
     set number 0
-    foreach line [bench::lines [bench::read_text $path]] {
+    foreach line [measure::lines [measure::read_text $path]] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words]} {

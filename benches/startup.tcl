@@ -36,7 +36,7 @@ measure::run {
     if {$code != 0 || ![file isfile $output] || [file size $output] == 0} {
         measure::fail "the run failed (exit $code); see startup.log"
     }
-    set faults [bench::log_faults [bench::read_text [file join $folder startup.log]]]
+    set faults [bench::log_faults [measure::read_text [file join $folder startup.log]]]
     if {[llength $faults]} {
         measure::fail "the run reported '[lindex $faults 0]'; see startup.log"
     }

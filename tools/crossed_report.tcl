@@ -29,43 +29,15 @@ namespace eval crossed {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-proc crossed::reason {options message} {
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] eq "POSIX"} {
-        return [string totitle [lindex $code 2]]
-    }
-    return $message
-}
-
 proc crossed::read_lines {path} {
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -encoding utf-8
-        set text [read $channel]
-        close $channel
-    } message options]} {
-        measure::fail "cannot read $path: [reason $options $message]"
-    }
-    set lines [split [string map [list \r\n \n \r \n] $text] \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    return $lines
-}
-
-proc crossed::clean {path} {
-    set parts [lsearch -all -inline -not -exact [file split $path] .]
-    if {[llength $parts] == 0} {
-        return .
-    }
-    return [file join {*}$parts]
+    measure::lines [measure::read_text $path]
 }
 
 # Corners and rows of a configuration and every file that it includes, which are named from the
 # project's root
 proc crossed::read_configuration {path seen_name} {
     upvar 1 $seen_name seen
-    set path [clean $path]
+    set path [measure::clean_path $path]
     if {$path in $seen} {
         measure::fail "$path includes itself"
     }
@@ -517,7 +489,7 @@ proc crossed::main {argv} {
     set seen {}
     lassign [read_configuration [dict get $options config] seen] corners rows
     set bars [row_bars $rows]
-    set folder [clean [dict get $options folder]]
+    set folder [measure::clean_path [dict get $options folder]]
     lassign [tree_text $folder] commit changes
 
     # Read every run before writing anything
@@ -531,7 +503,7 @@ proc crossed::main {argv} {
         }
     }
 
-    set out [clean [dict get $options out]]
+    set out [measure::clean_path [dict get $options out]]
     set command [join [list tclsh tools/crossed_report.tcl {*}$argv] " "]
     set misses [write_report $out $command $results $corners $bars $commit $changes [dict get $options cases]]
     measure::progress "wrote $out, [llength $misses] misses"

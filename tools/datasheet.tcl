@@ -47,40 +47,6 @@ namespace eval datasheet {
 
 # Text and paths
 
-proc datasheet::read_text {path what} {
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -encoding utf-8
-        set text [read $channel]
-        close $channel
-    } message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "POSIX"} {
-            set message [string totitle [lindex $code 2]]
-        }
-        measure::fail "cannot read $what $path: $message"
-    }
-    return $text
-}
-
-# Lines of a text, without the empty one after a final newline
-proc datasheet::lines {text} {
-    set result [split [string map [list \r\n \n \r \n] $text] \n]
-    if {[lindex $result end] eq ""} {
-        set result [lrange $result 0 end-1]
-    }
-    return $result
-}
-
-# A path as written by a program that tidies it: no "." parts, no doubled or trailing slash
-proc datasheet::clean {path} {
-    set parts [lsearch -all -inline -not -exact [file split $path] .]
-    if {[llength $parts] == 0} {
-        return .
-    }
-    return [file join {*}$parts]
-}
-
 proc datasheet::absolute_parts {path} {
     set parts {}
     foreach part [file split [file join [pwd] $path]] {
@@ -267,7 +233,7 @@ proc datasheet::folder_of {value} {
 
 # Values of values.csv, keyed by row
 proc datasheet::read_values {path} {
-    set lines [lines [read_text $path "the sign-off values"]]
+    set lines [measure::lines [measure::read_text $path "the sign-off values"]]
     if {[llength $lines] == 0 || [lrange [csv::split [lindex $lines 0]] 0 3] ne {row where value unit}} {
         measure::fail "$path does not begin with the columns row,where,value,unit"
     }
@@ -297,7 +263,7 @@ proc datasheet::read_values {path} {
 }
 
 proc datasheet::read_report {path} {
-    set text [read_text $path "the sign-off report"]
+    set text [measure::read_text $path "the sign-off report"]
     if {[catch {json::json2dict $text} report]} {
         measure::fail "$path is not valid JSON: $report"
     }
@@ -313,7 +279,7 @@ proc datasheet::table_cells {line} {
 
 # Status of each row of spec/table.md, keyed by the row's about text
 proc datasheet::read_table_statuses {path} {
-    set lines [lsearch -all -inline -glob [lines [read_text $path "the sign-off table"]] |*]
+    set lines [lsearch -all -inline -glob [measure::lines [measure::read_text $path "the sign-off table"]] |*]
     if {[llength $lines] < 2 || [string first Status [lindex $lines 0]] < 0} {
         measure::fail "$path is not a sign-off table"
     }
@@ -463,7 +429,7 @@ proc datasheet::view_of {summary folder} {
 proc datasheet::read_figures {path} {
     set figures [dict create]
     set number 0
-    foreach line [lines [read_text $path "the log"]] {
+    foreach line [measure::lines [measure::read_text $path "the log"]] {
         incr number
         if {[regexp {^(\w+) = (\S+)\s*$} $line -> name text]} {
             set problem "$path line $number: [string range [string trim $line] 0 79] is not a number"
@@ -504,7 +470,7 @@ proc datasheet::read_release {folder} {
     if {![file isfile $path]} {
         return ""
     }
-    foreach line [lines [read_text $path "the startup log"]] {
+    foreach line [measure::lines [measure::read_text $path "the startup log"]] {
         if {[regexp {ramp ends at ([-+.0-9eE]+) ns, rst_n released at ([-+.0-9eE]+) ns} $line -> ramp release]} {
             set problem "$path: cannot read the times in [string range [string trim $line] 0 79]"
             return [list [cell_number $ramp $problem $problem] [cell_number $release $problem $problem]]
@@ -515,7 +481,7 @@ proc datasheet::read_release {folder} {
 
 # One sign-off run folder and the limits that it judged
 proc datasheet::load_run {folder limits_path text {project_path ""}} {
-    set folder [clean $folder]
+    set folder [measure::clean_path $folder]
     if {![file isdirectory $folder]} {
         measure::fail "sign-off run folder $folder does not exist"
     }
@@ -584,7 +550,7 @@ proc datasheet::load_run {folder limits_path text {project_path ""}} {
         }
     }
 
-    set run [dict create name $name folder $folder limits_path [clean $limits_path] text $text \
+    set run [dict create name $name folder $folder limits_path [measure::clean_path $limits_path] text $text \
         corners $corners summaries $summaries verdict [dict get $report verdict] inputs $inputs \
         chain [read_chain $folder [dict keys $corners]] release [read_release $folder]]
     measure::progress "$folder: $measured of [llength $summaries] rows measured, verdict [dict get $report verdict]"
@@ -595,7 +561,7 @@ proc datasheet::load_run {folder limits_path text {project_path ""}} {
 
 # Columns of a record CSV as doubles
 proc datasheet::read_table {path columns} {
-    set lines [lines [read_text $path "the model record"]]
+    set lines [measure::lines [measure::read_text $path "the model record"]]
     set header [expr {[llength $lines] ? [csv::split [lindex $lines 0]] : {}}]
     foreach column $columns {
         if {$column ni $header} {
@@ -633,7 +599,7 @@ proc datasheet::read_table {path columns} {
 
 # Values of a CSV whose last column is the value and whose other columns name it
 proc datasheet::read_keyed {path keys what} {
-    set lines [lines [read_text $path $what]]
+    set lines [measure::lines [measure::read_text $path $what]]
     set columns [list {*}$keys value]
     if {[llength $lines] == 0 || [csv::split [lindex $lines 0]] ne $columns} {
         measure::fail "$path does not begin with the columns [join $columns ,]"
@@ -723,7 +689,7 @@ proc datasheet::load_decimation_null {path records} {
 }
 
 proc datasheet::load_records {folder} {
-    set folder [clean $folder]
+    set folder [measure::clean_path $folder]
     if {![file isdirectory $folder]} {
         measure::fail "model record folder $folder does not exist"
     }
@@ -872,7 +838,7 @@ proc datasheet::markdown_table {header rows} {
 }
 
 proc datasheet::readme_diagram {path} {
-    set lines [lines [read_text $path "the README"]]
+    set lines [measure::lines [measure::read_text $path "the README"]]
     set count [llength $lines]
     set heading [lsearch -regexp $lines {^## Block diagram\s*$}]
     if {$heading >= 0} {
@@ -1152,7 +1118,7 @@ proc datasheet::decimation_null_section {nulls records options} {
 }
 
 proc datasheet::write_datasheet {path runs records nulls options plots} {
-    set path [clean $path]
+    set path [measure::clean_path $path]
     set folder [file dirname $path]
     set relative [dict map {name plot} $plots {relative_path $plot $folder}]
     set sources {}
@@ -1489,7 +1455,7 @@ proc datasheet::write_plots {folder runs records} {
         measure::fail "the plots need gnuplot, which is not on the path; install gnuplot-nox, or give --no-plots"
     }
     set main [lindex $runs 0]
-    set folder [clean $folder]
+    set folder [measure::clean_path $folder]
     file mkdir $folder
     set plots [dict create]
     foreach name {response null_depth sinad rout} {

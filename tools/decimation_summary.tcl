@@ -8,19 +8,10 @@ namespace eval decimation {
         decimation_residue_90_uv null_depth_db null_depth_any_phase_db}
 }
 
-proc decimation::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        measure::fail "cannot read $path: [lindex [split $channel :] end]"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Exit status of one netlist's signoff sim, from the file that make writes beside its log
 proc decimation::exit_status {path} {
     set found {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[regexp {^exit_status = (-?[0-9]+)\s*$} $line -> status]} {
             lappend found $status
         }
@@ -35,7 +26,7 @@ proc decimation::exit_status {path} {
 proc decimation::read_figures {path} {
     variable figures
     set found [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[regexp {^(\w+) = (.*?)\s*$} $line -> name text] && $name in $figures} {
             if {[dict exists $found $name]} {
                 measure::fail "$path prints $name twice"

@@ -21,7 +21,7 @@ proc time_corner {work results corner liberty sdc} {
     } on error {message} {
         measure::fail "OpenROAD did not finish the $corner corner: $message"
     }
-    return [sequencer_flow::read_corner [sequencer_flow::read_text $report "$corner timing report"] $corner]
+    return [sequencer_flow::read_corner [measure::read_text $report "the $corner timing report" "run make sequencer-flow"] $corner]
 }
 
 # Write the arrivals as CSV with CRLF line ends
@@ -63,7 +63,7 @@ measure::run {
         }
     }
     set route_violations [sequencer_flow::count_route_violations \
-        [sequencer_flow::read_text $drc_report "detailed route report"]]
+        [measure::read_text $drc_report "the detailed route report" "run make sequencer-flow"]]
     measure::progress "detailed route violations: $route_violations"
 
     # Time each corner in a session of its own

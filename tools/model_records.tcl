@@ -109,6 +109,12 @@ proc write_csv {path header rows} {
     measure::progress "$path written"
 }
 
+# Each value with a model folder of its own, named by the prefix and the value's place in the list
+proc numbered {folder prefix values} {
+    set index -1
+    lmap value $values {list [file join $folder $prefix[incr index]] $value}
+}
+
 proc interpolate {x xs ys} {
     lindex [waveform::value_at $xs $ys [list $x]] 0
 }
@@ -144,43 +150,27 @@ measure::run {
     for {set k 1} {$k <= 20} {incr k} {
         lappend nulls [expr {10e6 * $k}]
     }
-    set items {}
-    set index 0
-    foreach frequency $frequencies {
-        lappend items [list [file join $folder tone$index] $frequency]
-        incr index
-    }
     set gains [jobs::map $jobs {{item} {
         lassign $item place frequency
         tone_gain_db [model::build $::parameters $place] $frequency
-    }} $items]
+    }} [numbered $folder tone $frequencies]]
     set amplitude [expr {10 ** ([lindex $gains [lsearch -exact -real $PASSBAND 1e6]] / 20) * $AMP}]
-    set items {}
-    set index 0
-    foreach frequency $nulls {
-        lappend items [list [file join $folder null$index] $frequency]
-        incr index
-    }
     set depths [jobs::map $jobs {{item} {
         lassign $item place frequency
         null_depth_db [model::build $::parameters $place] $frequency $::amplitude
-    }} $items]
+    }} [numbered $folder null $nulls]]
 
     # Null depth against the output resistance, with and without the CMFB refresh
     set sweeps {}
     foreach refresh [list [dict get $parameters C_REFRESH] 0.0] {
         set label [expr {$refresh > 0 ? "True" : "False"}]
-        set items {}
-        set index 0
-        foreach resistance $RESISTANCES {
-            lappend items [list [file join $folder rout$label$index] \
-                [dict merge $parameters [list R_OUT $resistance C_REFRESH $refresh]]]
-            incr index
-        }
+        set changed [lmap resistance $RESISTANCES {
+            dict merge $parameters [list R_OUT $resistance C_REFRESH $refresh]
+        }]
         lappend sweeps [jobs::map $jobs {{item} {
             lassign $item place changed
             null_depth_db [model::build $changed $place] 40e6 $::amplitude
-        }} $items]
+        }} [numbered $folder rout$label $changed]]
     }
 
     # Decimation and first nulls at each corner

@@ -85,31 +85,10 @@ proc bench::decimal {value} {
     return "$sign[string range $digits 0 [expr {$point - 1}]].[string range $digits $point end]"
 }
 
-proc bench::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        measure::fail "cannot read $path: [lindex [split $channel :] end]"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc bench::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-# Lines of a text, split at every line break, without an empty line after a final break
-proc bench::lines {text} {
-    set text [regsub -all {\r\n|[\r\v\f\x1c\x1d\x1e\x85\u2028\u2029]} $text \n]
-    if {$text eq ""} {
-        return {}
-    }
-    if {[string index $text end] eq "\n"} {
-        set text [string range $text 0 end-1]
-    }
-    return [split $text \n]
 }
 
 # Deck lines with every .include of a project file written in place
@@ -119,7 +98,7 @@ proc bench::expand {path {base ""}} {
         set base $root
     }
     set result {}
-    foreach line [lines [read_text [file join $base $path]]] {
+    foreach line [measure::lines [measure::read_text [file join $base $path]]] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included] && [string index $included 0] ne "/"} {
             lappend result {*}[expand $included $base]
         } else {
@@ -133,7 +112,7 @@ proc bench::expand {path {base ""}} {
 proc bench::log_faults {text} {
     variable LOG_FAULTS
     set faults {}
-    foreach line [lines $text] {
+    foreach line [measure::lines $text] {
         if {[regexp $LOG_FAULTS $line]} {
             lappend faults [string trim $line]
         }
@@ -148,7 +127,7 @@ proc bench::deck_text {header netlist {path benches/chain.sp}} {
 
 # Probe names of the top plates of banks 0 and 4, as the core's netlist spells them
 proc bench::bank_nodes {netlist} {
-    set text [read_text $netlist]
+    set text [measure::read_text $netlist]
     if {[regexp {\yxbank_top0_p\y} $text]} {
         set prefix xdut.xcore.xbank_top
     } elseif {[regexp -nocase -line {^\s*\.subckt\s+bank_array\y} $text]} {
@@ -170,7 +149,7 @@ proc bench::bank_nodes {netlist} {
 proc bench::devices {text} {
     set found [dict create]
     set current ""
-    foreach line [lines [string map [list "\n+" " "] $text]] {
+    foreach line [measure::lines [string map [list "\n+" " "] $text]] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
             set current [string tolower $name]
             if {![dict exists $found $current]} {
@@ -191,7 +170,7 @@ proc bench::devices {text} {
 proc bench::gate_nets {netlist} {
     variable GATE_PREFIXES
     set gates [dict create]
-    dict for {name lines} [devices [read_text $netlist]] {
+    dict for {name lines} [devices [measure::read_text $netlist]] {
         set resistor_ends {}
         foreach words $lines {
             set ends [lrange $words 1 2]
@@ -347,7 +326,7 @@ proc bench::finish {folder run process} {
     if {$code != 0 || ![file isfile $output] || [file size $output] == 0} {
         measure::fail "the $run run failed (exit $code); see $run/$run.log"
     }
-    set faults [log_faults [read_text [file join $place $run.log]]]
+    set faults [log_faults [measure::read_text [file join $place $run.log]]]
     if {[llength $faults]} {
         measure::fail "the $run run reported '[lindex $faults 0]'; see $run/$run.log"
     }

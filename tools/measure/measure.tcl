@@ -148,3 +148,45 @@ proc measure::run {body} {
         exit 1
     }
 }
+
+# Whole text of a file, or a failure naming what it is and why it cannot be read
+proc measure::read_text {path {what ""} {advice ""}} {
+    if {[catch {
+        set channel [open $path r]
+        fconfigure $channel -encoding utf-8
+        set text [read $channel]
+        close $channel
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "POSIX"} {
+            set message [string totitle [lindex $code 2]]
+        }
+        set text "cannot read [expr {$what eq "" ? "" : "$what "}]$path: $message"
+        if {$advice ne ""} {
+            append text "; $advice"
+        }
+        fail $text
+    }
+    return $text
+}
+
+# Lines of a text, split at every line break, without an empty line after a final break
+proc measure::lines {text} {
+    set text [regsub -all {\r\n|[\r\v\f\x1c\x1d\x1e\x85\u2028\u2029]} $text \n]
+    if {$text eq ""} {
+        return {}
+    }
+    if {[string index $text end] eq "\n"} {
+        set text [string range $text 0 end-1]
+    }
+    return [split $text \n]
+}
+
+# A path as written by a program that tidies it: no "." parts, no doubled or trailing slash
+proc measure::clean_path {path} {
+    set parts [lsearch -all -inline -not -exact [file split $path] .]
+    if {[llength $parts] == 0} {
+        return .
+    }
+    return [file join {*}$parts]
+}

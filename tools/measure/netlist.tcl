@@ -21,21 +21,12 @@ proc netlist::value {text where} {
     return [expr {double($number) * $factor}]
 }
 
-proc netlist::read_file {path} {
-    if {[catch {open $path r} channel]} {
-        measure::fail "cannot read $path: [string trim [lindex [split $channel :] end]]"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Numbered statements with their continuations joined, only those inside the named subcircuit if one
 # is given
 proc netlist::statements {path {subckt ""}} {
     set joined {}
     set number 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {[string index $line 0] eq "+" && [llength $joined]} {

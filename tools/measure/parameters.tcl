@@ -94,7 +94,7 @@ proc parameters::couplings {path} {
     variable top_plates
     variable gm_output
     variable share_bus
-    set text [netlist::read_file $path]
+    set text [measure::read_text $path]
     if {![regexp {\mxbank_top0_p\M} $text]} {
         if {[regexp -nocase -line {^\s*\.subckt\s+bank_array\M} $text]} {
             measure::progress "[file tail $path]: schematic core, no coupling to the gm outputs"

@@ -19,20 +19,11 @@ proc sequencer_flow::quoted {text} {
     return $mark$escaped$mark
 }
 
-proc sequencer_flow::read_text {path what} {
-    if {[catch {open $path r} channel]} {
-        measure::fail "cannot read the $what $path: [string trim [lindex [split $channel :] end]]; run make sequencer-flow"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # The Liberty file of each corner, as the flow's configuration sets it
 proc sequencer_flow::liberty_files {config} {
     variable corners
     set assignments [dict create]
-    foreach line [split [read_text $config "flow configuration"] \n] {
+    foreach line [split [measure::read_text $config "the flow configuration" "run make sequencer-flow"] \n] {
         if {[regexp {^(?:export\s+)?(\w+)\s*:?=\s*(.*?)\s*$} $line -> name value]} {
             dict set assignments $name $value
         }
