@@ -1,3 +1,4 @@
+# Index of the measurement package
 package ifneeded measure 1.0 [list apply {{folder} {
     source [file join $folder measure.tcl]
     source [file join $folder waveform.tcl]

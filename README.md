@@ -297,6 +297,12 @@ commit 38e32f0, before the refresh bench and the one-frame power record,
 took 118.5 minutes and 205.9 CPU minutes of sign-off (154 units), with its
 faults at 849 seconds of wall time against 182.
 
+With the scripts in Tcl (commit 4f3574d), `.ci/run` on a clean clone with an
+empty HOME, on all eight cores of an otherwise idle machine of the same kind,
+ended SIGNOFF PASS for both configurations in 30.7 minutes of wall time and
+150.9 CPU minutes, build and tests included. Its two `signoff run` calls took
+145.0 CPU minutes, 109 units.
+
 The cuts that brought the run here were each checked on the same runs before
 they were kept:
 
