@@ -467,3 +467,16 @@ of their metal1, measured by extracting each switch alone. It stays while the
 contacts cover the whole finger, and fewer contacts would raise the switch's
 resistance, so the plan's aim of well under 0.1 fF for each top plate is not
 met (``signoff/pending``).
+
+Co-simulator start under load
+-----------------------------
+
+One run of ``.ci/run`` on eight cores of commit 0e5875f, while ``make
+known-answer`` ran four more ngspice processes beside it, failed. The chain's
+tone-free transient at tt got no ports from the Icarus co-simulator (d_cosim
+reported input counts 2/0 and output counts 16/0), and the startup and model
+benches passed their 20- and 30-minute time-outs. The cause was not found. The
+two-core runs of commits 38e32f0 and 93e4e29 and the eight-core runs of
+commits 1ecc1c2 and 4f3574d, with the same circuits and no other load, passed,
+and the failure has not come back. The chain bench fails its run when the log
+holds that d_cosim message, so a repeat cannot pass unseen.

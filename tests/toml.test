@@ -120,37 +120,4 @@ test toml-16 "a value under a key that is no table fails" {
     lindex [failure {toml::find [toml::parse "a = 1\n"] a b}] 2
 } {b is looked up in a integer, which is no table}
 
-# Command-line options
-
-set SPEC {{config text} {core-run text ""} {jobs number 2} {names words} {plots flag}}
-
-test options-1 "values, defaults, many words and flags" {
-    set parsed [options::parse $SPEC {--config c.toml --names a b c --plots --jobs=3}]
-    lmap key {config core-run jobs names plots} {dict get $parsed $key}
-} {c.toml {} 3.0 {a b c} 1}
-
-test options-2 "a missing required option fails" {
-    lindex [failure {options::parse $SPEC {--names a}}] 2
-} {option --config is required}
-
-test options-3 "a words option needs a word" {
-    lindex [failure {options::parse $SPEC {--config c --names --plots}}] 2
-} {option --names needs at least one value}
-
-test options-4 "a stray word fails" {
-    lindex [failure {options::parse $SPEC {--config c --names a --jobs 2 extra}}] 2
-} {unexpected argument 'extra'}
-
-test options-5 "a garbled number fails" {
-    lindex [failure {options::parse $SPEC {--config c --names a --jobs 2x}}] 2
-} {--jobs is not a number: '2x'}
-
-test options-6 "an unknown option fails" {
-    lindex [failure {options::parse $SPEC {--config c --names a --job 2}}] 2
-} {unknown option --job}
-
-test options-7 "a flag takes no value" {
-    lindex [failure {options::parse $SPEC {--config c --names a --plots=1}}] 2
-} {option --plots takes no value}
-
 helpers::finish

@@ -476,7 +476,8 @@ proc crossed::write_report {path command results corners bars commit changes cas
 
 proc crossed::main {argv} {
     variable figures
-    set options [options::parse {{config text} {folder text} {benches words} {cases words} {out text}} $argv]
+    set options [measure::arguments {{config text} {folder text} {benches words} {cases words} {out text}} $argv]
+    measure::no_words $options
     set unknown {}
     foreach bench [dict get $options benches] {
         if {![dict exists $figures $bench]} {

@@ -1508,7 +1508,7 @@ proc datasheet::write_plots {folder runs records} {
 }
 
 proc datasheet::main {argv} {
-    set options [options::parse {
+    set options [measure::arguments {
         {run text}
         {core-run text ""}
         {records-run text}
@@ -1527,6 +1527,7 @@ proc datasheet::main {argv} {
         {plots text doc}
         {no-plots flag}
     } $argv]
+    measure::no_words $options
     foreach name {run records-run decimation-null-run} {
         if {[string trim [dict get $options $name]] eq ""} {
             measure::fail "--$name must name the run"

@@ -7,7 +7,7 @@ proc microvolts {residues} {
 }
 
 measure::run {
-    set arguments [samples::record_arguments $argv {{null number {}}}]
+    set arguments [samples::record_arguments $argv {{null number}}]
     set null [dict get $arguments null]
     set first $nulls::FIRST_NULL
     if {!($null > 0) || abs($null / $first - round($null / $first)) < 1e-9} {

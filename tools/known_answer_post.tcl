@@ -48,7 +48,7 @@ proc depths {folder amplitude arguments prefix} {
 }
 
 measure::run {
-    set arguments [samples::record_arguments $argv {{leak-ohm number {}} {node-cap number {}}}]
+    set arguments [samples::record_arguments $argv {{leak-ohm number} {node-cap number}}]
     set folder [measure::run_folder]
 
     lassign [samples::read_samples [file join $folder tone_1m.dat] [dict get $arguments start] \

@@ -104,7 +104,7 @@ proc loop::margin {path} {
 }
 
 measure::run {
-    set options [measure::arguments {{worst flag {}}} $argv]
+    set options [measure::arguments {{worst flag}} $argv]
     set names [dict get $options words]
     if {[llength $names] == 0} {
         measure::fail "no loop names given; loops are read from loop_NAME.dat"

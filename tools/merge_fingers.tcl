@@ -153,7 +153,7 @@ proc rename_top {lines name ports} {
 }
 
 measure::run {
-    set options [measure::arguments {{schematic text {}} {name text {}}} $argv]
+    set options [measure::arguments {{schematic text} {name text}} $argv]
     if {[llength [dict get $options words]] != 2} {
         measure::fail "a netlist and an output are needed"
     }

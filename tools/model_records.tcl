@@ -120,7 +120,7 @@ proc interpolate {x xs ys} {
 }
 
 measure::run {
-    set options [measure::arguments {{parameters text {}} {out text {}} {corner list {}} {jobs number 4}} $argv]
+    set options [measure::arguments {{parameters text} {out text} {corner list} {jobs number 4}} $argv]
     set jobs [dict get $options jobs]
     if {$jobs < 1 || $jobs != int($jobs)} {
         measure::fail "--jobs must be a whole number of at least 1"

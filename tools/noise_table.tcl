@@ -127,7 +127,7 @@ proc noise::instance {element} {
 }
 
 measure::run {
-    set options [measure::arguments {{freq number {}} {top text 10} {summary text noise_contributions.txt}} $argv]
+    set options [measure::arguments {{freq number} {top text 10} {summary text noise_contributions.txt}} $argv]
     if {[llength [dict get $options words]] > 0} {
         measure::fail "unexpected arguments: [dict get $options words]"
     }

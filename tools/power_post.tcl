@@ -32,7 +32,7 @@ proc mean_current {time current begin end} {
 }
 
 measure::run {
-    set options [measure::arguments {{vdd number {}} {iref number {}} {from number {}} {to number {}}} $argv]
+    set options [measure::arguments {{vdd number} {iref number} {from number} {to number}} $argv]
     if {[llength [dict get $options words]] > 0} {
         measure::fail "unexpected arguments: [dict get $options words]"
     }

@@ -52,7 +52,7 @@ proc reset_error {times values settled_from} {
 }
 
 measure::run {
-    set arguments [measure::arguments {{release number {}} {settled number {}} {delay number {}}} $argv]
+    set arguments [measure::arguments {{release number} {settled number} {delay number}} $argv]
     if {[llength [dict get $arguments words]]} {
         measure::fail "unexpected arguments: [dict get $arguments words]"
     }

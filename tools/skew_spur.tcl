@@ -101,7 +101,7 @@ proc select_margin {arrivals corner} {
 }
 
 measure::run {
-    set options [measure::arguments {{arrivals text {}} {slow text {}} {fast text {}} {out text {}}} $argv]
+    set options [measure::arguments {{arrivals text} {slow text} {fast text} {out text}} $argv]
     set arrivals [read_arrivals [dict get $options arrivals]]
     set folder [dict get $options out]
 

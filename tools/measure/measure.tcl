@@ -57,66 +57,90 @@ proc measure::decibels {numerator denominator what} {
     return [expr {20.0 * log10(double($numerator) / $denominator)}]
 }
 
-# Parse options against a spec of {name kind default} rows; kind is number, text, list (text that may
-# be given again, gathered in a list) or flag, and an empty default makes the option required. Words
-# that are no option are returned under "words".
+# Parse options against rows of {name kind} (required) or {name kind default} (optional; the
+# default may be empty). Kinds are number, text, flag, list (a text option that may come again,
+# gathered in a list) and words (every word up to the next option, at least one). Words that belong
+# to no option are returned under "words", for the script to take or refuse.
 proc measure::arguments {spec argv} {
     set kinds [dict create]
     set result [dict create words {}]
-    foreach {name kind default} [concat {*}$spec] {
-        if {$kind ni {number text list flag}} {
+    set required {}
+    foreach row $spec {
+        if {[llength $row] ni {2 3}} {
+            error "option row '$row' is not {name kind} or {name kind default}"
+        }
+        lassign $row name kind default
+        if {$kind ni {number text flag list words} || $name eq "words"} {
             error "option --$name has an unknown kind $kind"
         }
         dict set kinds $name $kind
         if {$kind eq "flag"} {
             dict set result $name 0
-        } elseif {$default ne ""} {
+        } elseif {[llength $row] == 3} {
             dict set result $name $default
+        } else {
+            lappend required $name
         }
     }
 
-    # Read each option
+    # Read each option and its values
     set given_lists [dict create]
-    for {set index 0} {$index < [llength $argv]} {incr index} {
+    set count [llength $argv]
+    for {set index 0} {$index < $count} {incr index} {
         set word [lindex $argv $index]
         if {![string match --?* $word]} {
             dict lappend result words $word
             continue
         }
         set name [string range $word 2 end]
-        set value ""
-        if {[set equals [string first = $name]] >= 0} {
+        set given [expr {[set equals [string first = $name]] >= 0}]
+        if {$given} {
             set value [string range $name [expr {$equals + 1}] end]
             set name [string range $name 0 [expr {$equals - 1}]]
-            set given 1
-        } else {
-            set given 0
         }
         if {![dict exists $kinds $name]} {
             fail "unknown option --$name"
         }
-        set kind [dict get $kinds $name]
-        if {$kind eq "flag"} {
-            if {$given} {
-                fail "option --$name takes no value"
+        switch -- [dict get $kinds $name] {
+            flag {
+                if {$given} {
+                    fail "option --$name takes no value"
+                }
+                dict set result $name 1
             }
-            dict set result $name 1
-            continue
-        }
-        if {!$given} {
-            incr index
-            if {$index >= [llength $argv]} {
-                fail "option --$name needs a value"
+            words {
+                if {$given} {
+                    set value [list $value]
+                } else {
+                    set value {}
+                    while {$index + 1 < $count && ![string match --?* [lindex $argv [expr {$index + 1}]]]} {
+                        lappend value [lindex $argv [incr index]]
+                    }
+                }
+                if {[llength $value] == 0} {
+                    fail "option --$name needs at least one value"
+                }
+                dict set result $name $value
             }
-            set value [lindex $argv $index]
-        }
-        if {$kind eq "number"} {
-            set value [finite_number $value "--$name"]
-        }
-        if {$kind eq "list"} {
-            dict lappend given_lists $name $value
-        } else {
-            dict set result $name $value
+            default {
+                if {!$given} {
+                    if {[incr index] >= $count} {
+                        fail "option --$name needs a value"
+                    }
+                    set value [lindex $argv $index]
+                }
+                switch -- [dict get $kinds $name] {
+                    number {
+                        dict set result $name [finite_number $value "--$name"]
+                    }
+                    list {
+                        dict lappend given_lists $name $value
+                    }
+                    default {
+                        dict set result $name $value
+                    }
+                }
+            }
         }
     }
 
@@ -124,12 +148,19 @@ proc measure::arguments {spec argv} {
     dict for {name values} $given_lists {
         dict set result $name $values
     }
-    dict for {name kind} $kinds {
+    foreach name $required {
         if {![dict exists $result $name]} {
             fail "option --$name is required"
         }
     }
     return $result
+}
+
+# Fail on words that belong to no option
+proc measure::no_words {options} {
+    if {[llength [dict get $options words]]} {
+        fail "unexpected argument '[lindex [dict get $options words] 0]'"
+    }
 }
 
 # Run a script's main body; a failed measurement exits 1 with its reason, and so does any other error

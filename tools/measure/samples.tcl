@@ -6,7 +6,7 @@ namespace eval samples {
     variable OUTPUT_RATE 10e6
     variable SPACING_TOLERANCE 0.01
     variable SAME_TIME 1e-9
-    variable RECORD_OPTIONS {{amp number {}} {freq number {}} {start number {}} {delay number {}}}
+    variable RECORD_OPTIONS {{amp number} {freq number} {start number} {delay number}}
 }
 
 # Parsed and checked options of a script that reads sampled records: --amp (V peak differential),

@@ -145,7 +145,7 @@ proc settling::first_falling {time values level start stop} {
 # Read time before each integrate edge (--lead), and the record's time and columns
 proc settling::windowed_record {record columns} {
     variable window
-    set options [measure::arguments {{lead number {}}} $::argv]
+    set options [measure::arguments {{lead number}} $::argv]
     if {[llength [dict get $options words]] > 0} {
         measure::fail "unexpected arguments: [dict get $options words]"
     }
