@@ -29,8 +29,7 @@ proc runs {prefix settings} {
 proc parts {folder header netlist} {
     set place [file join $folder parts]
     file mkdir $place
-    bench::write_text [file join $place .spiceinit] "[join $bench::SPICEINIT \n]\n"
-    bench::write_text [file join $place parts.sp] [bench::deck_text $header $netlist benches/known_answer_parts.sp]
+    bench::write_deck $place parts [bench::deck_text $header $netlist benches/known_answer_parts.sp]
 
     # Run the deck with its standard error going to the log, which then takes the output ahead of it
     set here [pwd]

@@ -11,8 +11,7 @@ set BLOCKS {parts benches/model_parts.sp rout benches/rout.sp timing benches/dri
 proc start_block {folder name text} {
     set place [file join $folder $name]
     file mkdir $place
-    bench::write_text [file join $place .spiceinit] "[join $bench::SPICEINIT \n]\n"
-    bench::write_text [file join $place $name.sp] $text
+    bench::write_deck $place $name $text
     bench::launch $place $name
 }
 

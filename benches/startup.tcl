@@ -26,8 +26,7 @@ measure::run {
     if {[llength $unknown]} {
         measure::fail "no value for [join $unknown {, }] in $DECK"
     }
-    bench::write_text [file join $folder .spiceinit] "[join $bench::SPICEINIT \n]\n"
-    bench::write_text [file join $folder startup.sp] $text
+    bench::write_deck $folder startup $text
 
     # Run the one transient
     measure::progress "supply ramp, reset and settling"

@@ -468,15 +468,20 @@ contacts cover the whole finger, and fewer contacts would raise the switch's
 resistance, so the plan's aim of well under 0.1 fF for each top plate is not
 met (``signoff/pending``).
 
-Co-simulator start under load
------------------------------
+Co-simulator path in a folder with capitals
+-------------------------------------------
 
-One run of ``.ci/run`` on eight cores of commit 0e5875f, while ``make
-known-answer`` ran four more ngspice processes beside it, failed. The chain's
-tone-free transient at tt got no ports from the Icarus co-simulator (d_cosim
-reported input counts 2/0 and output counts 16/0), and the startup and model
-benches passed their 20- and 30-minute time-outs. The cause was not found. The
-two-core runs of commits 38e32f0 and 93e4e29 and the eight-core runs of
-commits 1ecc1c2 and 4f3574d, with the same circuits and no other load, passed,
-and the failure has not come back. The chain bench fails its run when the log
-holds that d_cosim message, so a repeat cannot pass unseen.
+Two runs of ``.ci/run`` failed in every command bench (chain, startup and the
+model bench's timing deck): one on eight cores of commit 0e5875f and one
+pinned to two cores on commit a9b62fb. Each ngspice log shows "mismatched
+XSPICE/co-simulator input counts: 2/0" and, on its first line, Icarus unable
+to open ``/tmp/tmp.t0vx0ncsoj/main/build/sequencer/sequencer.vvp``: the clean
+clone lay under ``/tmp/tmp.t0VX0nCSoJ``, and ngspice lowercases the path in a
+d_cosim model's ``sim_args``. The deck benches passed, because ``signoff``
+points their co-simulator at a lowercase link in each run folder. The runs
+that passed had cloned into folders without capitals, so the failure was first
+put down to the load beside the run. The command benches now write every
+deck through ``bench::write_deck``, which links each absolute ``sim_args``
+path into the run folder as ``cosim1`` and names the link in the deck. The
+startup bench at tt in that same clone then read 0.106326 us, as before, and
+``tests/chain_bench.test`` checks the link.

@@ -305,4 +305,16 @@ test chain_bench-36 "the known-answer bench fails when the parts deck prints no 
         "the parts deck printed no node_cap_f"
 } -result {}
 
+test chain_bench-37 "a co-simulator under a folder with capitals is reached through a lowercase link" -body {
+    set place [helpers::folder]
+    set image [file join $place Project Build sequencer.vvp]
+    file mkdir [file dirname $image]
+    helpers::write_text $image "image\n"
+    bench::write_deck $place run "* deck\n.model a d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=300p\n.end\n"
+    set deck [helpers::read_text [file join $place run.sp]]
+    list [string first $image $deck] [regexp {sim_args=\["\./cosim1"\]} $deck] \
+        [helpers::read_text [file join $place cosim1]] [file exists [file join $place .spiceinit]]
+} -result {-1 1 {image
+} 1}
+
 helpers::finish

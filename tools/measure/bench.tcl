@@ -1,7 +1,7 @@
 # Running the sampler's transients
 
 namespace eval bench {
-    namespace export say environment decimal expand deck_text log_faults bank_nodes gate_nets \
+    namespace export say environment decimal expand deck_text log_faults bank_nodes gate_nets write_deck \
         launch wait start finish stop simulate tone_runs run_bench post
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -284,9 +284,24 @@ proc bench::stop {pipe} {
     unset -nocomplain logs($pipe) ended($pipe)
 }
 
+# Write a deck and its .spiceinit into a run folder. ngspice lowercases the co-simulator's path in
+# sim_args, so a project under a folder with capitals would start the co-simulator on a file that is
+# not there, with no ports; each such path therefore becomes a lowercase link in the run folder.
+proc bench::write_deck {place name text} {
+    variable SPICEINIT
+    write_text [file join $place .spiceinit] "[join $SPICEINIT \n]\n"
+    set count 0
+    while {[regexp -indices {sim_args=\["(/[^"]*)"\]} $text -> span]} {
+        set link cosim[incr count]
+        file delete [file join $place $link]
+        file link -symbolic [file join $place $link] [string range $text {*}$span]
+        set text [string replace $text {*}$span ./$link]
+    }
+    write_text [file join $place $name.sp] $text
+}
+
 # Start one transient in its own folder and return its process
 proc bench::start {folder deck run tone_amp tone_freq tone_start stop settings nodes} {
-    variable SPICEINIT
     set tone_amp [decimal $tone_amp]
     say "$run: $tone_amp V at $tone_freq Hz from $tone_start, reltol [dict get $settings reltol]"
     set values [dict merge $settings $nodes [dict create record $run.dat residue residue.dat tone_amp $tone_amp \
@@ -313,8 +328,7 @@ proc bench::start {folder deck run tone_amp tone_freq tone_start stop settings n
     }
     set place [file join $folder $run]
     file mkdir $place
-    write_text [file join $place .spiceinit] "[join $SPICEINIT \n]\n"
-    write_text [file join $place $run.sp] $text
+    write_deck $place $run $text
     return [launch $place $run]
 }
 
