@@ -301,7 +301,10 @@ With the scripts in Tcl (commit 4f3574d), `.ci/run` on a clean clone with an
 empty HOME, on all eight cores of an otherwise idle machine of the same kind,
 ended SIGNOFF PASS for both configurations in 30.7 minutes of wall time and
 150.9 CPU minutes, build and tests included. Its two `signoff run` calls took
-145.0 CPU minutes, 109 units.
+145.0 CPU minutes, 109 units. The same run on commit 215d4cc, pinned to two
+cores (`taskset -c 0,1`) with nothing beside it, ended SIGNOFF PASS for both
+configurations in 56.5 minutes of wall time and 105.6 CPU minutes, build and
+tests included; its two `signoff run` calls took 99.8 CPU minutes, 75 units.
 
 The cuts that brought the run here were each checked on the same runs before
 they were kept:
