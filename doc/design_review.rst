@@ -7,7 +7,7 @@ A second reading of the plan and the specification added two cases (C1, C2).
 The first cut was then reviewed by simulation, with a further reading of the
 plan's layout and bench sections against the built netlists (V1 to V7). The
 landed design was reviewed by a clean-clone run of CI, by reading the netlists,
-the layout script and the documents, and by runs of the chain deck (W1 to W7).
+the layout script and the documents, and by runs of the chain deck (W1 to W8).
 Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the row says so and the item
 stands in ``signoff/pending``.
@@ -302,3 +302,10 @@ stands in ``signoff/pending``.
        93.69 dB on the schematic, and the model gives 67.70 and 65.96 dB.
        The datasheet gives the transistors' decimation null beside the
        model's.
+   * - W8
+     - The documents called the ss_cold stretch null met at any tone phase,
+       left out that the cell netlists lack junction and wiring capacitance,
+       and gave no input level.
+     - Low
+     - State each where it is read.
+     - ``tests/datasheet.test`` checks the generated sentences.

@@ -12,7 +12,8 @@ for the same mechanism.
 Since the layout of commit 5e3a7bd shields the gm outputs from the bank top
 plates and the share bus (design review W7), the run of ``.ci/run`` on commit
 93e4e29 reads 75.7, 60.05 and 77.5 dB (two phases) and 75.0, 57.3 and 77.4 dB
-at the worst phase, so the stretch row is met by 0.05 dB at ss_cold. The
+at the worst phase, so at ss_cold the stretch row is met by 0.05 dB at the
+chain bench's tone phase only and missed at other phases. The
 refresh mechanism below still sets the ss_cold null.
 
 Cause

@@ -473,4 +473,42 @@ test datasheet-27 "a limits file that is not TOML fails" {
     helpers::fails [helpers::run datasheet.tcl {*}[arguments $folder]] "limits.toml is not valid TOML: line 5"
 } ""
 
+# Notes beside the figures
+
+# Null depth summaries of LIMITS for the two-phase depths at tt, ss_cold and ff_hot, and chain
+# logs with the worst-phase depths
+proc phase_notes {two_phase worst_phase} {
+    set rows {}
+    foreach corner {tt ss_cold ff_hot} value $two_phase {
+        lappend rows [list depth_stretch $corner $value dB]
+    }
+    set chain [dict create]
+    foreach corner {tt ss_cold ff_hot} value $worst_phase {
+        dict set chain $corner null_depth_any_phase_db $value
+    }
+    set found [summaries [helpers::folder] [concat $rows {{gain tt 16.4 dB}}]]
+    datasheet::phase_notes [list [dict get $found gain] [dict get $found depth_stretch]] $chain
+}
+
+test datasheet-28 "a null row met at the bench's phases but not at the worst phase is named" {
+    set notes [phase_notes {75.66 60.05 77.53} {74.99 57.32 77.44}]
+    list [llength $notes] [regsub -all {\s+} [lindex $notes 0] " "]
+} {1 {At ss_cold the `depth_stretch` row (a stretch row, at least 60 dB) is met only at the chain bench's tone phase, its two 40 MHz tones starting at their peaks at 240 ns and 246.25 ns, and missed at other phases, with 57.32 dB at the worst phase.}}
+
+test datasheet-29 "no note where the worst phase meets the row, or where the row is missed" {
+    list [phase_notes {75.66 60.05 77.53} {74.99 60.01 77.44}] [phase_notes {75.66 59.9 77.53} {74.99 57.32 77.44}] \
+        [llength [phase_notes {61.0 60.05 77.53} {59.0 57.32 77.44}]]
+} {{} {} 2}
+
+test datasheet-30 "the input level and the power note are written" {
+    set folder [inputs]
+    set result [helpers::run datasheet.tcl {*}[arguments $folder]]
+    set text [regsub -all {\s+} [datasheet_text $folder] " "]
+    list [dict get $result code] [holds $text \
+        "| input level of every figure | 20 mV differential peak, where a bench applies a tone |" \
+        "| larger input | a 200 mV differential peak input clips the output and fails the SINAD rows |" \
+        "The power figure reads low: the standard cells of the drivers and the routed sequencer are the\
+            kit's sky130_fd_sc_hd netlists, which carry no junction areas and no wiring capacitance"]
+} {0 {}}
+
 helpers::finish

@@ -912,7 +912,9 @@ proc datasheet::pins_section {main} {
         {"clock clk" "160 MHz"} \
         {"output rate" "10 MS/s on outp and outm"} \
         {"reference current iref" "10 uA"} \
-        {"common-mode reference vcm" "0.8 V"}]
+        {"common-mode reference vcm" "0.8 V"} \
+        {"input level of every figure" "20 mV differential peak, where a bench applies a tone"} \
+        {"larger input" "a 200 mV differential peak input clips the output and fails the SINAD rows"}]
     set corners [lmap corner [dict values [dict get $main corners]] {corner_text $corner}]
     return [list "## Pins and operating conditions" "" \
         [markdown_table {port direction description} $ports] "" \
@@ -989,6 +991,11 @@ proc datasheet::specification_section {runs plots} {
         lappend lines [paragraph "The noise row is an estimate from an ngspice .noise analysis with the integrate\
             path held on, not a measurement of the sampled output."] ""
     }
+    if {"power" in [lmap summary $every {bench [dict get $summary limit]}]} {
+        lappend lines [paragraph "The power figure reads low: the standard cells of the drivers and the routed\
+            sequencer are the kit's sky130_fd_sc_hd netlists, which carry no junction areas and no wiring\
+            capacitance, and the routed sequencer's parasitics are not simulated."] ""
+    }
     lappend lines [run_notes $runs] ""
 
     # Chain figures that no row judges
@@ -1010,9 +1017,10 @@ proc datasheet::specification_section {runs plots} {
             lappend table [lappend row $unit]
         }
         lappend lines "### Chain figures without a row" "" \
-            [paragraph "The chain bench prints these beside its rows, in the same run (run: [dict get $main text],\
+            [paragraph [join [list "The chain bench prints these beside its rows, in the same run (run: [dict get $main text],\
                 extracted core). The null depth rows take the worse of two tone phases 90 degrees apart. The\
-                worst-phase figure combines both and can read up to 3 dB lower, so quote margins on it."] "" \
+                worst-phase figure combines both and can read up to 3 dB lower, so quote margins on it." \
+                {*}[phase_notes $every $chain]]]] "" \
             [markdown_table [list figure {*}$corners unit] $table] ""
     } else {
         lappend lines [paragraph "The run folder [dict get $main folder] holds no chain logs, so the chain's gain\
@@ -1024,6 +1032,37 @@ proc datasheet::specification_section {runs plots} {
         }
     }
     return $lines
+}
+
+# The null depth rows' figure is the worse of the chain bench's two tone phases, and the residue
+# follows where the pair starts against the windows: name each corner where a row is met at the
+# bench's phases while the worst phase misses it
+proc datasheet::phase_notes {summaries chain} {
+    set starts [lmap {phase start} $bench::TONE_START {regsub {n$} $start " ns"}]
+    set notes {}
+    foreach summary $summaries {
+        set limit [dict get $summary limit]
+        set bound [dict get $limit minimum]
+        if {[dict get $limit figure] ne "chain.null_depth_db" || $bound eq ""} {
+            continue
+        }
+        foreach value [dict get $summary values] {
+            set corner [corner_of $value]
+            if {![dict exists $chain $corner null_depth_any_phase_db]} {
+                continue
+            }
+            set worst [dict get $chain $corner null_depth_any_phase_db]
+            if {[dict get $value value] >= $bound && $worst < $bound} {
+                set kind [expr {[dict get $limit stretch] ? "a stretch row, " : ""}]
+                set unit [dict get $limit unit]
+                lappend notes "At $corner the `[dict get $limit name]` row (${kind}at least [format %g $bound] $unit)\
+                    is met only at the chain bench's tone phase, its two 40 MHz tones starting at their peaks at\
+                    [join $starts { and }], and missed at other phases, with [number $worst] $unit at the worst\
+                    phase."
+            }
+        }
+    }
+    return $notes
 }
 
 proc datasheet::rout_text {rout} {

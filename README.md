@@ -98,8 +98,11 @@ Every figure below is from `signoff run` on both configurations in one run
 of `.ci/run` on a clean clone of commit 93e4e29, pinned to two cores
 (`taskset -c 0,1`; the CPU section gives its time). Every row simulates the
 drawn core as extracted from its layout, with cmfb, bias and drivers as
-schematics. Both configurations ended `SIGNOFF PASS`, with every planted fault
-caught and every goal met. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+schematics. The standard cells of the drivers and of the routed sequencer are
+the kit's sky130_fd_sc_hd netlists, which carry no junction areas and no
+wiring capacitance, and the routed sequencer's parasitics are not simulated,
+so the power figure reads low. Both configurations ended `SIGNOFF PASS`, with
+every planted fault caught and every goal met. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The
 schematic columns of earlier versions of this table came from older circuits
 and are dropped.
@@ -118,7 +121,7 @@ and are dropped.
 | refresh_charge: charge the refresh takes a window, share of a bank's (project row and goal) | 1% either way | 0.69% | 0.81% | 0.66% | refresh |
 | rout_min: lowest gm output resistance over the swing, 100 kHz (project row and goal) | 4 Mohm | 697 Mohm | 588 Mohm | 225 Mohm | rout |
 | startup: supply ramp end to common mode within 20 mV | 3 us | 0.106 us | 0.156 us | 0.531 us | startup |
-| power, sequencer and drivers included | 2 mW | 0.735 mW |  |  | power |
+| power, sequencer and drivers included | 2 mW | 0.735 mW (reads low: cells without junction areas or wiring capacitance) |  |  | power |
 | noise at 1 MHz (stretch, an estimate from .noise) | 10 nV/rtHz | 17.4 nV/rtHz (missed) |  |  | noise |
 | model_gain: model's 1 MHz gain less the transistors' | 0.3 dB | 0.054 dB | 0.032 dB | 0.075 dB | model |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | | | sequencer |
@@ -131,9 +134,9 @@ phase, rerun over its first five samples with a tenth of the tolerance and
 half the time step, agreed within 1 dB with its coarse run over the same
 samples. Margins are quoted on the worst-phase figure, which can read up to
 3 dB below the locked two-phase one. With the gm outputs shielded from the
-sampled nodes the two-phase figure at ss_cold now reaches the 60 dB stretch
-row, by 0.05 dB, and the worst phase reads 57.3 dB there. The interleave spur
-and offset rows run 12 fixed-seed mismatch samples at tt only, now at reltol
+sampled nodes the two-phase figure at ss_cold reaches the 60 dB stretch row,
+by 0.05 dB, but only at the bench's tone phase: at other phases it misses the
+row, with 57.3 dB at the worst phase. The interleave spur and offset rows run 12 fixed-seed mismatch samples at tt only, now at reltol
 5e-4. The layout of commit 5e3a7bd renumbered the devices, which changed the
 draws of every sample, so their worst figures (-57.7 dBc on sample 11 and 1.77 mV on sample 12) are those
 of a new set of twelve. The sequencer rows come from the flow bench on the
@@ -322,7 +325,8 @@ Three cuts were tried and dropped. The chain's 1 MHz record of one period
 read a SINAD 4.2 dB above that of two periods, and the mismatch run with a
 500 ps step cap or the gear method saved nothing (see the design failures).
 
-Every tone starts at its peak at 240 ns and is zero in the operating point.
+Every tone starts at its peak at 240 ns (the 40 MHz tone of the 90 degree
+phase at 246.25 ns) and is zero in the operating point.
 Reset is released at 203 ns and the first frame starts on the next rising clock
 edge. Output samples are read 5 ns after each fall of `adc_sample`, and only
 those from 0.54 us on count: ten for the null runs and twenty (two periods) for

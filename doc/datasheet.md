@@ -51,6 +51,8 @@ of your ADC and is not part of the IP.
 | output rate | 10 MS/s on outp and outm |
 | reference current iref | 10 uA |
 | common-mode reference vcm | 0.8 V |
+| input level of every figure | 20 mV differential peak, where a bench applies a tone |
+| larger input | a 200 mV differential peak input clips the output and fails the SINAD rows |
 
 The sign-off rows are judged at these corners, which span the supply and temperature ranges:
 
@@ -112,6 +114,10 @@ gates nothing.
 The noise row is an estimate from an ngspice .noise analysis with the integrate path held on, not a
 measurement of the sampled output.
 
+The power figure reads low: the standard cells of the drivers and the routed sequencer are the kit's
+sky130_fd_sc_hd netlists, which carry no junction areas and no wiring capacitance, and the routed
+sequencer's parasitics are not simulated.
+
 The verdict of the aitsinc run is PASS, so every check passed. The verdict of the core run is PASS,
 so every check passed. Both runs simulated the same extracted netlist (SHA-256 ecca07a22ade).
 
@@ -120,7 +126,9 @@ so every check passed. Both runs simulated the same extracted netlist (SHA-256 e
 The chain bench prints these beside its rows, in the same run (run: run of .ci/run on a clean clone
 of commit 93e4e29, pinned to two cores, extracted core). The null depth rows take the worse of two
 tone phases 90 degrees apart. The worst-phase figure combines both and can read up to 3 dB lower, so
-quote margins on it.
+quote margins on it. At ss_cold the `null_depth_stretch` row (a stretch row, at least 60 dB) is met
+only at the chain bench's tone phase, its two 40 MHz tones starting at their peaks at 240 ns and
+246.25 ns, and missed at other phases, with 57.32 dB at the worst phase.
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
