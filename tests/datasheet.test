@@ -500,13 +500,21 @@ test datasheet-29 "no note where the worst phase meets the row, or where the row
         [llength [phase_notes {61.0 60.05 77.53} {59.0 57.32 77.44}]]
 } {{} {} 2}
 
+test datasheet-29b "a null depth without its worst-phase figure fails" {
+    set found [summaries [helpers::folder] {{depth_stretch tt 75.66 dB} {depth_stretch ss_cold 60.05 dB}}]
+    lassign [failure {datasheet::phase_notes [list [dict get $found depth_stretch]] \
+        {tt {null_depth_any_phase_db 74.99} ss_cold {gain_db 16.92}}}] code errorcode message
+    list $code $errorcode [regsub -all {\s+} $message " "]
+} {1 MEASURE {row depth_stretch has a null depth at ss_cold, but the chain logs there give no null_depth_any_phase_db}}
+
 test datasheet-30 "the input level and the power note are written" {
     set folder [inputs]
     set result [helpers::run datasheet.tcl {*}[arguments $folder]]
     set text [regsub -all {\s+} [datasheet_text $folder] " "]
     list [dict get $result code] [holds $text \
         "| input level of every figure | 20 mV differential peak, where a bench applies a tone |" \
-        "| larger input | a 200 mV differential peak input clips the output and fails the SINAD rows |" \
+        "| larger input | a 200 mV differential peak input clips the output and fails the SINAD rows: SINAD\
+            24.4 dB at tt," \
         "The power figure reads low: the standard cells of the drivers and the routed sequencer are the\
             kit's sky130_fd_sc_hd netlists, which carry no junction areas and no wiring capacitance"]
 } {0 {}}

@@ -914,7 +914,10 @@ proc datasheet::pins_section {main} {
         {"reference current iref" "10 uA"} \
         {"common-mode reference vcm" "0.8 V"} \
         {"input level of every figure" "20 mV differential peak, where a bench applies a tone"} \
-        {"larger input" "a 200 mV differential peak input clips the output and fails the SINAD rows"}]
+        {"larger input" "a 200 mV differential peak input clips the output and fails the SINAD rows: SINAD\
+            24.4 dB at tt, the gm outputs swinging from 0.08 to 1.43 V (run: the 1 MHz transient of the chain\
+            bench at tt in the run of .ci/run on a clean clone of commit 922d533, rerun with the tone at 200 mV,\
+            extracted core)"}]
     set corners [lmap corner [dict values [dict get $main corners]] {corner_text $corner}]
     return [list "## Pins and operating conditions" "" \
         [markdown_table {port direction description} $ports] "" \
@@ -1036,7 +1039,8 @@ proc datasheet::specification_section {runs plots} {
 
 # The null depth rows' figure is the worse of the chain bench's two tone phases, and the residue
 # follows where the pair starts against the windows: name each corner where a row is met at the
-# bench's phases while the worst phase misses it
+# bench's phases while the worst phase misses it. A corner with a null depth and no worst-phase
+# figure cannot be judged, and fails.
 proc datasheet::phase_notes {summaries chain} {
     set starts [lmap {phase start} $bench::TONE_START {regsub {n$} $start " ns"}]
     set notes {}
@@ -1049,7 +1053,8 @@ proc datasheet::phase_notes {summaries chain} {
         foreach value [dict get $summary values] {
             set corner [corner_of $value]
             if {![dict exists $chain $corner null_depth_any_phase_db]} {
-                continue
+                measure::fail "row [dict get $limit name] has a null depth at $corner, but the chain logs there\
+                    give no null_depth_any_phase_db"
             }
             set worst [dict get $chain $corner null_depth_any_phase_db]
             if {[dict get $value value] >= $bound && $worst < $bound} {

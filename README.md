@@ -102,8 +102,9 @@ schematics. The standard cells of the drivers and of the routed sequencer are
 the kit's sky130_fd_sc_hd netlists, which carry no junction areas and no
 wiring capacitance, and the routed sequencer's parasitics are not simulated,
 so the power figure reads low. Both configurations ended `SIGNOFF PASS`, with
-every planted fault caught and every goal met. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The
+every planted fault caught and every goal met. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+85 C, low R and C). The
 schematic columns of earlier versions of this table came from older circuits
 and are dropped.
 
@@ -136,8 +137,8 @@ samples. Margins are quoted on the worst-phase figure, which can read up to
 3 dB below the locked two-phase one. With the gm outputs shielded from the
 sampled nodes the two-phase figure at ss_cold reaches the 60 dB stretch row,
 by 0.05 dB, but only at the bench's tone phase: at other phases it misses the
-row, with 57.3 dB at the worst phase. The interleave spur and offset rows run 12 fixed-seed mismatch samples at tt only, now at reltol
-5e-4. The layout of commit 5e3a7bd renumbered the devices, which changed the
+row, with 57.3 dB at the worst phase. The interleave spur and offset rows run
+12 fixed-seed mismatch samples at tt only, now at reltol 5e-4. The layout of commit 5e3a7bd renumbered the devices, which changed the
 draws of every sample, so their worst figures (-57.7 dBc on sample 11 and 1.77 mV on sample 12) are those
 of a new set of twelve. The sequencer rows come from the flow bench on the
 routed sequencer of `make sequencer-flow` in the same run. The goals hold the

@@ -52,7 +52,7 @@ of your ADC and is not part of the IP.
 | reference current iref | 10 uA |
 | common-mode reference vcm | 0.8 V |
 | input level of every figure | 20 mV differential peak, where a bench applies a tone |
-| larger input | a 200 mV differential peak input clips the output and fails the SINAD rows |
+| larger input | a 200 mV differential peak input clips the output and fails the SINAD rows: SINAD 24.4 dB at tt, the gm outputs swinging from 0.08 to 1.43 V (run: the 1 MHz transient of the chain bench at tt in the run of .ci/run on a clean clone of commit 922d533, rerun with the tone at 200 mV, extracted core) |
 
 The sign-off rows are judged at these corners, which span the supply and temperature ranges:
 
